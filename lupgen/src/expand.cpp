@@ -1,0 +1,640 @@
+#include "expand.hpp"
+
+#include <algorithm>
+#include <map>
+#include <set>
+
+#include "stack.hpp"
+
+namespace lupgen {
+
+namespace {
+
+struct Level {
+  Rect box;  // extent of one cut level of the array
+  Enclosure enclosure;
+};
+
+struct Pad {
+  int conductor = 0;
+  std::string net;
+  std::vector<Level> levels;
+  std::string extend;
+  Origin origin;
+  bool from_template = false;
+  Rect rect;
+  bool skipped = false;
+};
+
+struct ViaRequest {
+  std::string net;
+  int lower = 0;
+  int upper = 0;
+  Point at;
+  int cols = 1;
+  int rows = 1;
+  bool pitch_given = false;
+  Length dx = 0;
+  Length dy = 0;
+  std::string extend;
+  Origin origin;
+  bool from_template = false;
+};
+
+class Expander {
+ public:
+  Expander(const Kit& kit, const Template& row, const Cell& cell, const DeviceSet& devices)
+      : kit(kit), rules(kit.rules), row(row), cell(cell), devices(devices), grid(kit.grid()) {}
+
+  Layout run();
+
+ private:
+  const Kit& kit;
+  const Rules& rules;
+  const Template& row;
+  const Cell& cell;
+  const DeviceSet& devices;
+  Length grid;
+  Layout layout;
+  std::vector<Pad> pads;
+  std::map<std::string, Rect> device_boxes;
+
+  void add(const std::string& layer, const std::string& net, const Rect& rect, Kind kind,
+           const Origin& origin, bool from_template) {
+    Shape shape;
+    shape.layer = layer;
+    shape.key = kit.layers.get(layer);
+    shape.net = net;
+    shape.rect = rect;
+    shape.kind = kind;
+    shape.origin = origin;
+    shape.from_template = from_template;
+    layout.shapes.push_back(shape);
+  }
+
+  void label(const std::string& metal, const std::string& net, const Point& at) {
+    layout.labels.push_back(Label{kit.layers.get(metal + ".text"), net, at});
+  }
+
+  Length half_up(Length value) const { return round_up(ceil_div(value, 2), grid); }
+
+  void template_straps();
+  void railvias();
+  void place_devices();
+  void straps();
+  void rings();
+  void pins();
+  void bands();
+  void via(const ViaRequest& request);
+  void settle_pads();
+  Rect nominal(const Pad& pad) const;
+  Rect lengthened(const Pad& pad, Area least) const;
+  Rect widened(Rect rect, int conductor) const;
+  Region existing_metal(int conductor, const std::string& net) const;
+};
+
+Layout Expander::run() {
+  layout.cell = cell.name;
+  layout.width = cell.width;
+  layout.height = row.height;
+  add("prBoundary.boundary", "", make_rect(0, 0, cell.width, row.height), Kind::boundary,
+      cell.at(cell.name_line), false);
+
+  template_straps();
+  place_devices();
+  straps();
+  rings();
+  pins();
+  bands();
+  railvias();
+  for (const auto& statement : cell.vias) {
+    ViaRequest request;
+    request.net = statement.net;
+    request.lower = conductor_index(statement.lower);
+    request.upper = conductor_index(statement.upper);
+    request.at = statement.at;
+    request.cols = statement.cols;
+    request.rows = statement.rows;
+    request.pitch_given = statement.pitch_given;
+    request.dx = statement.dx;
+    request.dy = statement.dy;
+    request.extend = statement.extend;
+    request.origin = cell.at(statement.line);
+    via(request);
+  }
+  settle_pads();
+  return layout;
+}
+
+// TEMPLATE STRAPS
+void Expander::template_straps() {
+  for (const auto& strap : row.straps) {
+    const Origin origin = row.at(strap.line);
+    Length low = strap.y - strap.width / 2;
+    Rect rect = make_rect(0, low, cell.width, low + strap.width);
+    add(strap.layer + ".drawing", strap.net, rect, Kind::template_strap, origin, true);
+    add(strap.layer + ".pin", strap.net, rect, Kind::pin_mark, origin, true);
+    label(strap.layer, strap.net, Point{cell.width / 2, strap.y});
+    PinPort port;
+    port.net = strap.net;
+    port.metal = strap.layer;
+    port.rect = rect;
+    port.abutment = true;
+    port.use = strap.use;
+    port.direction = "inout";
+    port.origin = origin;
+    layout.ports.push_back(port);
+    layout.widths.push_back(WidthRecord{conductor_index(strap.layer), strap.width, "strap", origin});
+  }
+}
+
+// RAIL VIAS
+void Expander::railvias() {
+  for (const auto& rail : row.railvias) {
+    const Origin origin = row.at(rail.line);
+    const int lower = conductor_index(rail.lower);
+    const int upper = conductor_index(rail.upper);
+
+    // widest nominal pad and cut of the stack, for the side margins
+    Length reach_needed = 0;
+    for (int c = lower; c <= upper; ++c) {
+      Pad probe;
+      probe.conductor = c;
+      for (int k = std::max(lower, c - 1); k <= std::min(upper - 1, c); ++k) {
+        Length half = rules.length(cut_rule(k).size_key) / 2;
+        Rect box = make_rect(-half, -half, half, half);
+        probe.levels.push_back(Level{box, k == c ? enclosure_below(rules, k) : enclosure_above(rules, k)});
+        reach_needed = std::max(reach_needed, half + edge_margin(kit, cut_name(k) + ".drawing"));
+      }
+      Rect rect = nominal(probe);
+      reach_needed = std::max(reach_needed, right(rect) + edge_margin(kit, conductor_name(c) + ".drawing"));
+    }
+
+    for (long long n = rail.from;; n += rail.every) {
+      Length x = row.track("Metal2", n, origin);
+      if (x - reach_needed >= cell.width) break;
+      if (x - reach_needed < 0 || x + reach_needed > cell.width) continue;
+      ViaRequest request;
+      request.net = rail.net;
+      request.lower = lower;
+      request.upper = upper;
+      request.at = Point{x, rail.y};
+      request.extend = rail.extend;
+      request.origin = origin;
+      request.from_template = true;
+      via(request);
+    }
+  }
+}
+
+// DEVICES
+void Expander::place_devices() {
+  for (const auto& statement : cell.devices) {
+    const Origin origin = cell.at(statement.line);
+    const DeviceData* data = devices.find(statement.name);
+    const std::string rerun = "; run lupgen request and klayout/devices.py again";
+    if (!data) throw Error(origin, "device " + statement.name + " is not in " + devices.file + rerun);
+    std::map<std::string, std::string> params(statement.params.begin(), statement.params.end());
+    if (data->pcell != statement.pcell || data->params != params) {
+      throw Error(origin, "device " + statement.name + " in " + devices.file +
+                              " has another PCell or other parameters" + rerun);
+    }
+    std::map<std::string, std::string> nets(statement.pins.begin(), statement.pins.end());
+    for (const auto& [terminal, parts] : data->terminals) {
+      if (!nets.count(terminal)) {
+        throw Error(origin, "device " + statement.name + " gives no net to terminal " + terminal);
+      }
+    }
+    for (const auto& [terminal, net] : nets) {
+      if (!data->terminals.count(terminal)) {
+        throw Error(origin, "device " + statement.name + " (" + data->pcell + ") has no terminal " + terminal);
+      }
+    }
+
+    Transform transform{statement.orient, statement.at};
+    layout.placements.push_back(Placement{statement.name, data->gds_cell, transform, origin});
+    device_boxes[statement.name] =
+        transform.apply(make_rect(data->bbox[0], data->bbox[1], data->bbox[2], data->bbox[3]));
+
+    auto place = [&](const LayerPolygons& source, const std::string& terminal) {
+      DevicePart part;
+      part.device = statement.name;
+      part.terminal = terminal;
+      part.net = terminal.empty() ? "" : nets[terminal];
+      part.key = source.layer;
+      part.layer = kit.layers.name_of(source.layer);
+      part.origin = origin;
+      for (const auto& polygon : source.polygons) {
+        part.region = united(part.region, polygon_region(transform.apply(polygon)));
+      }
+      layout.parts.push_back(part);
+    };
+    for (const auto& [terminal, parts] : data->terminals) {
+      for (const auto& source : parts) place(source, terminal);
+    }
+    for (const auto& source : data->shapes) place(source, "");
+  }
+}
+
+// STRAPS
+void Expander::straps() {
+  for (const auto& strap : cell.straps) {
+    const Origin origin = cell.at(strap.line);
+    const auto& p = strap.points;
+    const Length half_low = strap.width / 2;
+    const Length half_high = strap.width - half_low;
+    for (size_t i = 0; i + 1 < p.size(); ++i) {
+      const Point& a = p[i];
+      const Point& b = p[i + 1];
+      if (a.x != b.x && a.y != b.y) throw Error(origin, "strap segment " + std::to_string(i + 1) + " is not horizontal or vertical");
+      if (a.x == b.x && a.y == b.y) throw Error(origin, "strap segment " + std::to_string(i + 1) + " has no length");
+      Length start_cap = i > 0 ? half_low : 0;
+      Length end_cap = i + 2 < p.size() ? half_high : 0;
+      Rect rect;
+      if (a.y == b.y) {
+        Length x1 = std::min(a.x, b.x) - (a.x < b.x ? start_cap : end_cap);
+        Length x2 = std::max(a.x, b.x) + (a.x < b.x ? end_cap : start_cap);
+        rect = make_rect(x1, a.y - half_low, x2, a.y + half_high);
+      } else {
+        Length y1 = std::min(a.y, b.y) - (a.y < b.y ? start_cap : end_cap);
+        Length y2 = std::max(a.y, b.y) + (a.y < b.y ? end_cap : start_cap);
+        rect = make_rect(a.x - half_low, y1, a.x + half_high, y2);
+      }
+      add(strap.layer + ".drawing", strap.net, rect, Kind::strap, origin, false);
+    }
+    layout.widths.push_back(WidthRecord{conductor_index(strap.layer), strap.width, "strap", origin});
+  }
+}
+
+// RINGS
+void Expander::rings() {
+  for (const auto& ring : cell.rings) {
+    const Origin origin = cell.at(ring.line);
+    if (!row.tap) throw Error(origin, "the template has no tap statement for ring");
+    const Tap& tap = *row.tap;
+    if (tap.kind != "ptap") throw Error(origin, "ring draws ptap only, not " + tap.kind);
+
+    Rect box;
+    bool first = true;
+    for (const auto& name : ring.devices) {
+      auto found = device_boxes.find(name);
+      if (found == device_boxes.end()) throw Error(origin, "ring around unknown device " + name);
+      box = first ? found->second : bounding(box, found->second);
+      first = false;
+    }
+
+    for (Length value : {tap.width, tap.metal}) {
+      if (value % (2 * grid)) throw Error(origin, "half of tap width " + format_um(value) + " is off the grid (grid)");
+    }
+    const Rect inner = bloated(box, tap.clear, tap.clear);
+    const Rect outer = bloated(inner, tap.width, tap.width);
+    const std::vector<Rect> sides = {
+        make_rect(left(outer), bottom(outer), right(outer), bottom(inner)),
+        make_rect(left(outer), top(inner), right(outer), top(outer)),
+        make_rect(left(outer), bottom(inner), left(inner), top(inner)),
+        make_rect(right(inner), bottom(inner), right(outer), top(inner))};
+    for (const auto& side : sides) add("Activ.drawing", ring.net, side, Kind::ring, origin, false);
+
+    // Metal1 centred on the Activ ring; under 0.3 um it keeps the narrow Metal1 space
+    const Rect centre_line = bloated(inner, tap.width / 2, tap.width / 2);
+    const Rect metal_outer = bloated(centre_line, tap.metal / 2, tap.metal / 2);
+    const Rect metal_inner = bloated(centre_line, -tap.metal / 2, -tap.metal / 2);
+    for (const auto& side : {
+             make_rect(left(metal_outer), bottom(metal_outer), right(metal_outer), bottom(metal_inner)),
+             make_rect(left(metal_outer), top(metal_inner), right(metal_outer), top(metal_outer)),
+             make_rect(left(metal_outer), bottom(metal_inner), left(metal_inner), top(metal_inner)),
+             make_rect(right(metal_inner), bottom(metal_inner), right(metal_outer), top(metal_inner))}) {
+      add("Metal1.drawing", ring.net, side, Kind::ring, origin, false);
+    }
+    const Rect psd_outer = bloated(outer, tap.psd, tap.psd);
+    const Rect psd_inner = bloated(inner, -tap.psd, -tap.psd);
+    for (const auto& side : {
+             make_rect(left(psd_outer), bottom(psd_outer), right(psd_outer), bottom(psd_inner)),
+             make_rect(left(psd_outer), top(psd_inner), right(psd_outer), top(psd_outer)),
+             make_rect(left(psd_outer), bottom(psd_inner), left(psd_inner), top(psd_inner)),
+             make_rect(right(psd_inner), bottom(psd_inner), right(psd_outer), top(psd_inner))}) {
+      add("pSD.drawing", ring.net, side, Kind::ring, origin, false);
+    }
+    layout.widths.push_back(WidthRecord{1, tap.metal, "ring", origin});
+
+    // contacts on the centre line, one per corner square
+    const Length size = rules.length("Cnt_a");
+    if (size % (2 * grid)) throw Error(origin, "half of Cnt_a " + format_um(size) + " is off the grid");
+    if (tap.width - size < 2 * rules.length("Cnt_c")) {
+      throw Error(origin, "tap width " + format_um(tap.width) + " leaves less than Cnt_c " +
+                              format_um(rules.length("Cnt_c")) + " of Activ beside a contact (Cnt_c)");
+    }
+    if (tap.metal - size < 2 * rules.length("M1_c")) {
+      throw Error(origin, "tap metal " + format_um(tap.metal) + " leaves less than M1_c " +
+                              format_um(rules.length("M1_c")) + " of Metal1 beside a contact (M1_c)");
+    }
+    const Length least = size + rules.length("Cnt_b");
+    const Point corners[4] = {{left(centre_line), bottom(centre_line)}, {right(centre_line), bottom(centre_line)},
+                              {right(centre_line), top(centre_line)}, {left(centre_line), top(centre_line)}};
+    std::set<std::pair<Length, Length>> placed;
+    for (int s = 0; s < 4; ++s) {
+      const Point a = corners[s];
+      const Point b = corners[(s + 1) % 4];
+      const Length length = std::abs(b.x - a.x) + std::abs(b.y - a.y);
+      const Length steps = length / grid;
+      std::vector<Length> offsets;
+      for (Length n = std::max<Length>(1, ceil_div(length, tap.pitch));; ++n) {
+        offsets.clear();
+        Length widest = 0;
+        for (Length i = 0; i <= n; ++i) {
+          offsets.push_back((2 * i * steps + n) / (2 * n) * grid);
+          if (i > 0) widest = std::max(widest, offsets[i] - offsets[i - 1]);
+        }
+        if (widest <= tap.pitch || n > steps) break;
+      }
+      Length narrowest = length;
+      for (size_t i = 1; i < offsets.size(); ++i) narrowest = std::min(narrowest, offsets[i] - offsets[i - 1]);
+      if (narrowest < least) {
+        throw Error(origin, "ring side of " + format_um(length) + " um cannot hold contacts at most " +
+                                format_um(tap.pitch) + " apart and at least Cnt_a + Cnt_b " +
+                                format_um(least) + " apart (Cnt_b)");
+      }
+      RingSide side;
+      side.origin = origin;
+      side.pitch = tap.pitch;
+      for (Length offset : offsets) {
+        Point centre{a.x + (b.x > a.x ? offset : b.x < a.x ? -offset : 0),
+                     a.y + (b.y > a.y ? offset : b.y < a.y ? -offset : 0)};
+        side.centres.push_back(centre);
+        if (placed.insert({centre.x, centre.y}).second) {
+          add("Cont.drawing", ring.net,
+              make_rect(centre.x - size / 2, centre.y - size / 2, centre.x + size / 2, centre.y + size / 2),
+              Kind::cut, origin, false);
+        }
+      }
+      layout.ring_sides.push_back(side);
+    }
+  }
+}
+
+// PINS
+void Expander::pins() {
+  for (const auto& pin : cell.pins) {
+    const Origin origin = cell.at(pin.line);
+    Rect rect = make_rect(pin.first.x, pin.first.y, pin.second.x, pin.second.y);
+    if (width_of(rect) == 0 || height_of(rect) == 0) throw Error(origin, "pin rectangle has no area");
+    if (pin.layer == "Metal2") {
+      const Length half = ceil_div(rules.length("Mn_a"), 2);
+      auto found = row.tracks.find("Metal2");
+      if (found == row.tracks.end()) throw Error(origin, "the template has no tracks Metal2");
+      const Tracks& tracks = found->second;
+      Length n = ceil_div(left(rect) + half - tracks.offset, tracks.pitch);
+      Length x = tracks.offset + n * tracks.pitch;
+      if (x + half > right(rect)) {
+        throw Error(origin, "Metal2 pin " + describe(rect) +
+                                " holds no Metal2 track with room for a wire of Mn_a " +
+                                format_um(rules.length("Mn_a")));
+      }
+    }
+    add(pin.layer + ".drawing", pin.net, rect, Kind::pin, origin, false);
+    add(pin.layer + ".pin", pin.net, rect, Kind::pin_mark, origin, false);
+    label(pin.layer, pin.net, centre_of(rect));
+    PinPort port;
+    port.net = pin.net;
+    port.metal = pin.layer;
+    port.rect = rect;
+    port.use = "signal";
+    port.direction = pin.direction;
+    port.origin = origin;
+    layout.ports.push_back(port);
+    const int conductor = conductor_index(pin.layer);
+    layout.widths.push_back(WidthRecord{conductor, std::min(width_of(rect), height_of(rect)), "pin", origin});
+  }
+}
+
+// RESERVED BANDS AND KEEP-OUTS
+void Expander::bands() {
+  for (const auto& reserve : row.reserves) {
+    const Origin origin = row.at(reserve.line);
+    const int conductor = conductor_index(reserve.layer);
+    const Length half = ceil_div(rules.length(width_key(conductor)), 2);
+    const Length low = row.track(reserve.layer, reserve.from, origin) - half;
+    const Length high = row.track(reserve.layer, reserve.to, origin) + half;
+    Rect rect = horizontal(conductor) ? make_rect(0, low, cell.width, high)
+                                      : make_rect(low, 0, high, row.height);
+    layout.reserves.push_back(Band{reserve.layer, rect, reserve.name, origin});
+  }
+  for (const auto& keepout : cell.keepouts) {
+    const Origin origin = cell.at(keepout.line);
+    if (!kit.layers.has(keepout.layer + ".drawing")) {
+      throw Error(origin, "keepout layer " + keepout.layer + " is not in " + kit.layers.file());
+    }
+    Rect rect = make_rect(keepout.first.x, keepout.first.y, keepout.second.x, keepout.second.y);
+    if (width_of(rect) == 0 || height_of(rect) == 0) throw Error(origin, "keepout rectangle has no area");
+    layout.keepouts.push_back(Band{keepout.layer, rect, "keepout", origin});
+  }
+}
+
+// VIAS AND PADS
+void Expander::via(const ViaRequest& request) {
+  const Origin& origin = request.origin;
+  Length pitch = 0;
+  for (int k = request.lower; k < request.upper; ++k) {
+    const CutRule rule = cut_rule(k);
+    const Length size = rules.length(rule.size_key);
+    if (size % (2 * grid)) {
+      throw Error(origin, "half of " + rule.size_key + " " + format_um(size) + " is off the grid");
+    }
+    Length space = rules.length(rule.space_key);
+    if (!rule.array_count_key.empty() && request.cols > rules.count(rule.array_count_key) &&
+        request.rows > rules.count(rule.array_count_key)) {
+      space = std::max(space, rules.length(rule.array_space_key));
+    }
+    pitch = std::max(pitch, size + space);
+  }
+  const Length dx = request.pitch_given ? request.dx : pitch;
+  const Length dy = request.pitch_given ? request.dy : pitch;
+
+  std::vector<Rect> boxes(cut_count);
+  for (int k = request.lower; k < request.upper; ++k) {
+    const Length size = rules.length(cut_rule(k).size_key);
+    const Length half = size / 2;
+    for (int i = 0; i < request.cols; ++i) {
+      for (int j = 0; j < request.rows; ++j) {
+        const Length x = request.at.x + i * dx;
+        const Length y = request.at.y + j * dy;
+        add(cut_name(k) + ".drawing", request.net, make_rect(x - half, y - half, x + half, y + half),
+            Kind::cut, origin, request.from_template);
+      }
+    }
+    boxes[k] = make_rect(request.at.x - half, request.at.y - half,
+                         request.at.x + (request.cols - 1) * dx + half,
+                         request.at.y + (request.rows - 1) * dy + half);
+    layout.arrays.push_back(CutArray{k, request.cols, request.rows, dx, dy, origin});
+  }
+
+  for (int c = request.lower; c <= request.upper; ++c) {
+    Pad pad;
+    pad.conductor = c;
+    pad.net = request.net;
+    pad.extend = request.extend;
+    pad.origin = origin;
+    pad.from_template = request.from_template;
+    if (c > request.lower) pad.levels.push_back(Level{boxes[c - 1], enclosure_above(rules, c - 1)});
+    if (c < request.upper) pad.levels.push_back(Level{boxes[c], enclosure_below(rules, c)});
+    pad.rect = nominal(pad);
+    pads.push_back(pad);
+  }
+}
+
+Rect Expander::widened(Rect rect, int conductor) const {
+  const Length least = rules.length(width_key(conductor));
+  const Length grow_x = width_of(rect) < least ? half_up(least - width_of(rect)) : 0;
+  const Length grow_y = height_of(rect) < least ? half_up(least - height_of(rect)) : 0;
+  return bloated(rect, grow_x, grow_y);
+}
+
+// Minimum pad: the end cap along the layer's preferred direction.
+Rect Expander::nominal(const Pad& pad) const {
+  const bool along_x = horizontal(pad.conductor);
+  Rect rect;
+  bool first = true;
+  for (const auto& level : pad.levels) {
+    const Length enclose_x = along_x ? level.enclosure.end : level.enclosure.side;
+    const Length enclose_y = along_x ? level.enclosure.side : level.enclosure.end;
+    Rect part = bloated(level.box, enclose_x, enclose_y);
+    rect = first ? part : bounding(rect, part);
+    first = false;
+  }
+  return widened(rect, pad.conductor);
+}
+
+// A pad extended one way keeps its fixed end at the side enclosure and takes the end cap
+// across, so that the fixed end can sit flush at a margin.
+Rect Expander::lengthened(const Pad& pad, Area least) const {
+  const bool along_x = horizontal(pad.conductor);
+  const bool one_way = along_x ? (pad.extend == "left" || pad.extend == "right")
+                               : (pad.extend == "up" || pad.extend == "down");
+  if (!one_way) {
+    const Rect rect = pad.rect;
+    const Length cross = along_x ? height_of(rect) : width_of(rect);
+    const Length length = along_x ? width_of(rect) : height_of(rect);
+    const Length needed = ceil_div(least, cross);
+    if (needed <= length) return rect;
+    const Length grow = half_up(needed - length);
+    return along_x ? bloated(rect, grow, 0) : bloated(rect, 0, grow);
+  }
+
+  Length cross_low = 0, cross_high = 0, fixed = 0, far = 0;
+  bool first = true;
+  const bool forward = pad.extend == "right" || pad.extend == "up";
+  for (const auto& level : pad.levels) {
+    const Rect& box = level.box;
+    const Length end = level.enclosure.end;
+    const Length side = level.enclosure.side;
+    const Length low = (along_x ? bottom(box) : left(box)) - end;
+    const Length high = (along_x ? top(box) : right(box)) + end;
+    const Length start = forward ? (along_x ? left(box) : bottom(box)) - side
+                                 : (along_x ? right(box) : top(box)) + side;
+    const Length stop = forward ? (along_x ? right(box) : top(box)) + end
+                                : (along_x ? left(box) : bottom(box)) - end;
+    if (first) {
+      cross_low = low, cross_high = high, fixed = start, far = stop;
+    } else {
+      cross_low = std::min(cross_low, low);
+      cross_high = std::max(cross_high, high);
+      fixed = forward ? std::min(fixed, start) : std::max(fixed, start);
+      far = forward ? std::max(far, stop) : std::min(far, stop);
+    }
+    first = false;
+  }
+  const Length least_width = rules.length(width_key(pad.conductor));
+  if (cross_high - cross_low < least_width) {
+    const Length grow = half_up(least_width - (cross_high - cross_low));
+    cross_low -= grow;
+    cross_high += grow;
+  }
+  const Length length = std::max(std::abs(far - fixed),
+                                 round_up(ceil_div(least, cross_high - cross_low), grid));
+  const Length other = forward ? fixed + length : fixed - length;
+  return along_x ? make_rect(fixed, cross_low, other, cross_high)
+                 : make_rect(cross_low, fixed, cross_high, other);
+}
+
+Region Expander::existing_metal(int conductor, const std::string& net) const {
+  const std::string layer = conductor_name(conductor) + ".drawing";
+  std::vector<Rect> rects;
+  for (const auto& shape : layout.shapes) {
+    if (shape.layer == layer && shape.net == net && shape.kind != Kind::pad &&
+        shape.kind != Kind::pin_mark) {
+      rects.push_back(shape.rect);
+    }
+  }
+  Region region = region_of(rects);
+  const LayerKey key = kit.layers.get(layer);
+  for (const auto& part : layout.parts) {
+    if (!part.terminal.empty() && part.net == net && part.key == key) region = united(region, part.region);
+  }
+  return region;
+}
+
+void Expander::settle_pads() {
+  // no pad where the net's metal already encloses the cuts as the rules ask
+  std::map<std::pair<int, std::string>, Region> existing;
+  for (auto& pad : pads) {
+    auto slot = std::make_pair(pad.conductor, pad.net);
+    if (!existing.count(slot)) existing[slot] = existing_metal(pad.conductor, pad.net);
+    const Region& metal = existing[slot];
+    bool enclosed = !metal.empty();
+    for (const auto& level : pad.levels) {
+      const Enclosure& e = level.enclosure;
+      if (!contains(metal, bloated(level.box, e.end, e.side)) &&
+          !contains(metal, bloated(level.box, e.side, e.end))) {
+        enclosed = false;
+      }
+    }
+    pad.skipped = enclosed;
+  }
+
+  // lengthen a pad whose merged piece of metal is below the minimum area
+  std::map<std::pair<int, std::string>, Region> merged = existing;
+  for (const auto& pad : pads) {
+    if (pad.skipped) continue;
+    auto& region = merged[std::make_pair(pad.conductor, pad.net)];
+    region = united(region, region_of(pad.rect));
+  }
+  std::map<std::pair<int, std::string>, std::vector<Polygon>> pieces;
+  for (auto& pad : pads) {
+    if (pad.skipped) continue;
+    const std::string key = area_key(pad.conductor);
+    if (key.empty()) continue;
+    auto slot = std::make_pair(pad.conductor, pad.net);
+    if (!pieces.count(slot)) pieces[slot] = pieces_of(merged[slot]);
+    const Area least = rules.area(key);
+    for (const auto& piece : pieces[slot]) {
+      if (contains(piece, centre_of(pad.rect)) && area_of(piece) < least) {
+        pad.rect = lengthened(pad, least);
+        break;
+      }
+    }
+  }
+
+  for (const auto& pad : pads) {
+    if (pad.skipped) continue;
+    add(conductor_name(pad.conductor) + ".drawing", pad.net, pad.rect, Kind::pad, pad.origin,
+        pad.from_template);
+    layout.widths.push_back(WidthRecord{pad.conductor, std::min(width_of(pad.rect), height_of(pad.rect)),
+                                        "pad", pad.origin});
+  }
+}
+
+}  // namespace
+
+Length edge_margin(const Kit& kit, const std::string& layer_name, size_t level) {
+  const auto levels = margin_levels(kit.rules, layer_name);
+  if (levels.empty()) return 0;
+  Length space = levels[0].space;
+  if (level < levels.size()) space = std::max(space, levels[level].space);
+  return round_up(ceil_div(space, 2), kit.grid());
+}
+
+Layout expand(const Kit& kit, const Template& row, const Cell& cell, const DeviceSet& devices) {
+  return Expander(kit, row, cell, devices).run();
+}
+
+}  // namespace lupgen

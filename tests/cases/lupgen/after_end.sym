@@ -1,0 +1,5 @@
+cell t_after_end
+width 16
+strap A Metal1 0.20 1.00,1.50 3.00,1.50
+end
+strap B Metal1 0.20 1.00,2.50 3.00,2.50

@@ -1,0 +1,4 @@
+cell t_garbled
+width 16
+strap A Metal1 0.20 1.00,1.50 3.00;1.50
+end

@@ -1,0 +1,3 @@
+cell t_railvia
+width 32
+end

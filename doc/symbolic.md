@@ -1,0 +1,94 @@
+# Symbolic layout format
+
+Every lupeck cell is written as a symbolic layout in `cells/NAME/NAME.sym`. lupgen reads it together with the template, `cells/template.sym`, and the device JSON that `klayout/devices.py` writes, and turns it into the cell's GDS and LEF. The template fixes what every cell shares (site, rails, Metal3 straps, the tap policy). A cell file adds its devices and the metal that joins them.
+
+Both files are plain text with one statement a line. Words are separated by blanks, `#` starts a comment, and blank lines are ignored. The first statement of a cell file is `cell`, the first statement of a template is `site`, and both end with `end`. A file that stops before `end` is truncated. Any error names the file and line, and lupgen then writes no output at all.
+
+## Coordinates
+
+All lengths are in um. A coordinate is one of:
+
+| form | meaning | example |
+|---|---|---|
+| number | um from the cell origin (lower left corner) | `1.44` |
+| `sN` | x of site edge N, N x 0.48 | `s3` = 1.44 |
+| `cN` | x of Metal2 track N, 0.24 + N x 0.48 | `c2` = 1.20 |
+| `rN` | y of Metal1 and Metal3 track N, 0.21 + N x 0.42 | `r18` = 7.77 |
+| any of these with `+D` or `-D` | offset by D um | `r10+0.05` |
+
+Pitches and offsets come from the template's `tracks` statements. A point is written `X,Y` with no blank. Every resulting coordinate must lie on the kit's manufacturing grid (the `grid` value of the kit's rule JSON, 0.005 um).
+
+## Cell statements
+
+| statement | meaning |
+|---|---|
+| `cell NAME` | starts the cell |
+| `width N` | cell width in sites |
+| `device NAME PCELL at X,Y ORIENT KEY=VALUE ... pins TERM=NET ...` | a kit PCell from SG13_dev |
+| `strap NET LAYER WIDTH P1 P2 [P3 ...]` | a Manhattan wire |
+| `via NET LOWER UPPER P [array COLS ROWS [DX DY]] [extend up\|down\|left\|right]` | a via or via stack with its landing pads |
+| `ring NET around DEV [DEV ...]` | a substrate tap ring by the template's tap policy |
+| `pin NET LAYER P1 P2 [input\|output\|inout]` | a pin rectangle with its label |
+| `keepout LAYER P1 P2` | a region lupgen must leave empty on LAYER |
+| `end` | ends the cell |
+
+### device
+
+`at X,Y` places the PCell origin, as a GDS reference would. ORIENT is `R0`, `R90`, `R180`, `R270`, `MX` (mirrored about the x axis) or `MY` (mirrored about the y axis). Every `KEY=VALUE` before `pins` is passed to the PCell as a string (`w=5u`), and the script fails on a parameter that the PCell does not declare. After `pins` each terminal of the device is given its net. The terminals are:
+
+| PCell | terminals | shapes |
+|---|---|---|
+| rppd, rhigh, rsil | `1`, `2` | Metal1 contact heads; `1` is the head below the body in R0 |
+| cmim | `PLUS`, `MINUS` | TopMetal1 (top plate) and Metal5 (bottom plate) |
+
+A resistor's bulk is the substrate and is not written. Other PCells need a terminal map in `klayout/devices.py` before they can be used.
+
+### strap
+
+A strap of width WIDTH runs along the centre line P1, P2, ... Each segment must be horizontal or vertical. Segments are extended by half the width at inner corners so that bends are filled, and the two ends stop flush at P1 and the last point. A two-point strap is therefore a rectangle, which is also how wide blocks are drawn.
+
+### via
+
+`via NET Metal1 Metal2 P` places one Via1 at P. With LOWER and UPPER more than one level apart it places the whole stack, for example Metal1 to TopMetal1 gives Via1, Via2, Via3, Via4 and TopVia1 centred on P. `array COLS ROWS` repeats it, by default at the smallest pitch that the via spacing rules allow (the array rule applies above three rows and three columns), or at DX and DY.
+
+Every metal that a via touches gets a pad. The pad encloses the cut by the larger of the two enclosure rules that apply to that metal (from the cut below and the cut above), with the end-cap enclosure along the layer's preferred direction (horizontal for Metal1, Metal3 and Metal5, vertical for Metal2 and Metal4). Where the piece of metal that a pad merges into (with straps, rails, other pads and device terminals of the same net) is still under the layer's minimum area, the pad is lengthened along the preferred direction, symmetrically unless `extend` says which way. TopMetal1 pads are squares of the TopMetal1 minimum width.
+
+### ring
+
+A ring of Activ and pSD, with Cont on all four sides and Metal1 over it, around the union of the named devices' bounding boxes. Width, clearance, pSD enclosure and the largest contact pitch are the template's `tap` values. The ring's Metal1 is on NET. lupgen does not join the ring to a rail; the cell draws that strap.
+
+### pin
+
+A rectangle on LAYER with the pin purpose and a label at its centre. On Metal2 the rectangle must contain a Metal2 track with room for a minimum-width wire on it. The direction goes into the LEF (default `inout`).
+
+### keepout
+
+Nothing that lupgen draws may overlap the region on LAYER, and the LEF covers it with an obstruction.
+
+## Template statements
+
+| statement | meaning |
+|---|---|
+| `site NAME WIDTH HEIGHT` | the row site |
+| `tracks LAYER PITCH OFFSET` | the track grid of a layer, along its preferred direction |
+| `strap NET LAYER WIDTH across Y USE` | a horizontal strap over the whole cell width, centred at Y; USE is `power`, `ground` or `signal` |
+| `railvia NET LOWER UPPER Y every N from K [extend up\|down]` | vias between a rail and its strap on every Nth Metal2 track from track K |
+| `reserve LAYER FROM TO NAME` | tracks FROM to TO of LAYER are kept free in every cell |
+| `tap KIND width W pitch P psd E clear C` | the tap policy used by `ring` |
+| `end` | ends the template |
+
+A strap centred on the top or bottom edge is shared with the flipped row beside it, as the rails are. Every template strap becomes a LEF pin of its net with `SHAPE ABUTMENT`, and its label is written in every cell.
+
+## Checks
+
+lupgen refuses a layout that breaks any of these, and names the rule key of the kit's JSON:
+
+- every coordinate on the grid (`grid`);
+- every wire and pad at least the layer's minimum width (`M1_a`, `Mn_a`, `TM1_a`);
+- shapes of different nets on one layer at least the layer's space apart, or the wide-metal space where either shape is wider than its threshold (`M1_b`, `M1_e`, `Mn_b`, `Mn_e`, `Mn_f`, `TM1_b`), device shapes included;
+- every merged piece of metal at least the minimum area (`M1_d`, `Mn_d`);
+- via cuts at their fixed size and spacing (`V1_a`, `V1_b`, `V1_b1`, `Vn_a`, `Vn_b`, `Vn_b1`, `TV1_a`, `TV1_b`);
+- every shape other than a template strap or rail at least half the layer's space from each cell edge, so that cells abut in any flip;
+- ring contacts no farther apart than the tap pitch;
+- nothing in a reserved band or a keep-out;
+- every net in one connected piece, device terminals included, and no two nets touching.

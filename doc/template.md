@@ -1,0 +1,112 @@
+# Cell template
+
+Every lupeck row cell is built on one template, so that cells abut in rows, share their rails and straps, and can be placed by OpenROAD. The values below are the ones in `cells/template.sym`, which lupgen reads. They change only through a design review, because every cell, LEF view and the routed block depend on them.
+
+## Site and rows
+
+| item | value |
+|---|---|
+| site | `lup_site`, 0.48 um x 10.08 um, CLASS CORE, SYMMETRY X Y |
+| cell width | a whole number of sites |
+| cell height | 10.08 um = 3.78 um + 15 tracks of 0.42 um |
+| rows | alternate rows are flipped (MX), so that neighbouring rows share the VCC edge or the VSS edge |
+
+The height follows from the HBT column. An npn13G2 with its substrate-tie ring is 7.11 um tall in pSD, and the rest of the height must leave at least five free Metal1 tracks over the column for the latch's inner nets. With the template below, at least five Metal1 tracks stay free over a column wherever its centre sits between the pSD margins, and six where lupeck places it (see "Tracks over an HBT column").
+
+## Rails and straps
+
+| net | layer | centre | width | in each cell | LEF use |
+|---|---|---|---|---|---|
+| VSS | Metal1 | bottom edge, y = 0 | 0.62 um | 0.31 um | GROUND |
+| VCC | Metal1 | top edge, y = 10.08 | 0.62 um | 0.31 um | POWER |
+| VEE | Metal3 | bottom edge, y = 0 | 2.10 um | 1.05 um | GROUND |
+| VCC | Metal3 | top edge, y = 10.08 | 2.10 um | 1.05 um | POWER |
+| VCS | Metal3 | track 3, y = 1.47 | 0.20 um | whole | SIGNAL |
+| VBB | Metal3 | track 18, y = 7.77 | 0.20 um | whole | SIGNAL |
+| VCAS | Metal3 | track 19, y = 8.19 | 0.20 um | whole | SIGNAL |
+
+Every strap runs across the whole cell and is a LEF pin with SHAPE ABUTMENT. The edge straps are shared with the flipped row beside, as the rails are. The placer leaves gaps between cells, so the rows are filled with lup_fill cells of 1, 2, 4 and 8 sites, which carry every rail and strap and nothing else, and lup_bias_vcs is placed at fixed sites. A gap then never opens VEE or a bias net. VSS is the substrate and is joined to VEE only outside the cells, so VEE and the bias nets never use the Metal1 rails.
+
+In every cell the VCC rail is joined to the VCC strap by a Via1 and Via2 stack on every fourth Metal2 track, starting at track 2. The Metal2 pad of each stack is 0.29 um x 0.72 um and reaches down from 0.105 um under the top edge, so three of every four Metal2 tracks can still cross the rail. The rail only distributes VCC locally. A cell whose VCC current exceeds what its stacks carry (0.4 mA per stack) draws it from the Metal3 strap through its own vias.
+
+The rail is 0.62 um wide so that a Via1 with its enclosure fits inside the cell's half of the rail and stays 0.11 um from the edge, half the Via1 space. The cuts of two flipped rows then never come closer than the rule allows, wherever each cell puts them.
+
+## Track grids
+
+| layer | direction | pitch | offset | use |
+|---|---|---|---|---|
+| Metal1 | horizontal | 0.42 um | 0.21 um | tracks 1 to 22 inside the cell; tracks 0 and 23 lie under the rails |
+| Metal2 | vertical | 0.48 um | 0.24 um | cell wiring and every signal pin |
+| Metal3 | horizontal | 0.42 um | 0.21 um | straps, reserved band and signal tracks |
+
+Metal3 is shared out as follows.
+
+| tracks | use |
+|---|---|
+| 0 to 2 | VEE strap |
+| 3 | VCS |
+| 4 to 6 | reserved for a shared APD pull-down return strap (below) |
+| 7 to 17 | free for signals |
+| 18 | VBB |
+| 19 | VCAS |
+| 20 | free for signals |
+| 21 to 23 | VCC strap |
+
+The reserved band holds a Metal3 strap of up to 1.0 um centred on track 5 (y = 2.31), which keeps the wide-metal space of 0.24 um to VCS and to track 7. No cell may draw in it. Q2's emitter in the APD output stage must return to a low-impedance level that none of VEE, VBB and VCAS provides. The APD control study decides whether that level is made in lup_bias_vcs and shared along the row, or made inside each cell. If it is shared, its strap goes into this band and only the strap list changes, so no finished cell has to move.
+
+## Wells, implants and edges
+
+- No NWell reaches a cell edge. Only lup_cml2cmos may draw NWell into a fixed band at its edge.
+- pSD stays at least 0.16 um inside every cell edge, half of pSD.b (0.31 um) rounded up to the grid.
+- Every other shape keeps half its layer's space from each edge, rounded up to the 0.005 um grid, with the wide-metal space for wide shapes. Only the template straps and rails cross the edge. lupgen enforces this, so any two cells abut in any flip.
+
+## Tap policy
+
+Every HBT sits in a ptap ring with contacts on all four sides, tied to VSS, so the rows need no tap cells. The npn13G2 PCell already draws its substrate-tie ring of Activ and pSD (0.50 um wide). The cell adds Cont and Metal1 on it. Passive devices are surrounded by a ring that lupgen draws (`ring` in the symbolic layout).
+
+| item | value |
+|---|---|
+| ring Activ width | 0.36 um (lupgen's rings), 0.50 um (npn13G2 substrate tie) |
+| Metal1 | 0.26 um wide, centred on the Activ ring, on VSS |
+| pSD enclosure of the ring Activ | 0.10 um |
+| clearance from the devices' bounding boxes to the ring | 0.50 um |
+| contact pitch along every side | at most 0.60 um, one contact in each corner |
+| connection | the ring's Metal1 is strapped to the VSS rail in the same cell |
+
+## Current density
+
+The limits are those of the SG13G2 Process Specification, section 2.15 (11 years at 105 C), and the rppd limit of its section 2.8.
+
+| layer | limit |
+|---|---|
+| Metal1 | 0.36 mA for widths of 0.16 to 0.36 um, 1 mA/um above |
+| Metal2 to Metal5 | 0.6 mA for widths of 0.2 to 0.3 um, 2 mA/um above 0.3 um |
+| TopMetal1 | 15 mA/um |
+| Cont | 0.3 mA per cut |
+| Via1 to Via4 | 0.4 mA per cut |
+| TopVia1 | 1.4 mA per cut |
+| rppd | 1.2 mA/um of width |
+
+What each rail and strap can carry:
+
+| strap | width | capacity | shared by |
+|---|---|---|---|
+| VCC and VSS rails, Metal1 | 0.62 um | 0.62 mA | two rows |
+| VCC and VEE straps, Metal3 | 2.10 um | 4.2 mA | two rows |
+| VCS, VBB, VCAS, Metal3 | 0.20 um | 0.6 mA | one row |
+| reserved return strap, Metal3 | up to 1.0 um | 2.0 mA | one row |
+
+The routed block feeds VCC and VEE from Metal4 stripes that cross the rows every 40.32 um (84 sites). Each strap is fed from both ends of a span, so its largest current is the current that both rows draw in one half span. It stays within 4.2 mA while the rows draw no more than 0.104 mA per um of row length, averaged over any 40 um. lup_ecl_buf_x1 (about 2 mA in 900 um2, 89 um long) draws 0.022 mA/um. Over a half span of 20.16 um the strap has 9.6 squares of 88 mOhm (the Metal3 typical value), so at the full 4.2 mA, spread along the span, VEE rises by about 1.8 mV at 27 C and 2.9 mV with the largest sheet resistance at 125 C, within the 5 mV that the bias budget allows. Each Metal4 stripe crossing meets 8.4 mA from the two half spans beside it and needs at least 21 Via3 cuts on each strap.
+
+A net whose peak current is above what a minimum-width Metal1 track carries is drawn as an explicit strap of the width that its current needs, so the router only routes light nets.
+
+## Tracks over an HBT column
+
+A Metal1 track passes over an HBT column only above or below its tap ring, because the ring's Metal1 closes the column on all four sides. The free tracks were counted by `study/template_tracks.py` (run with `klayout -zz -r` and KLAYOUT_PATH set to the kit's KLayout folder) for an npn13G2 (Nx = 1) with the PCell's own shapes, the ring's 0.26 um Metal1 over its 0.50 um Activ ring, the rails, and the kit's Metal1 space (0.18 um, or 0.22 um next to metal wider than 0.3 um). The column's centre was stepped in 10 nm steps over its whole allowed range, 3.49 um to 6.14 um above the bottom edge.
+
+| column centre | free Metal1 tracks |
+|---|---|
+| anywhere in the range | at least 5 |
+| 4.74 um to 4.89 um | 6 (tracks 1 to 3 and 20 to 22) |
+
+HBT columns are centred at 4.80 um. The ring's Metal1 is kept under 0.3 um wide on purpose. A 0.50 um ring would count as wide metal and leave only four tracks at some positions.
