@@ -1,0 +1,65 @@
+KIT       ?= ihp-sg13g2
+PYTHON    ?= $(or $(PYTHON_EXE),python3)
+JOBS      ?= 4
+LUPGEN    := build/lupgen/lupgen
+CELLS     := $(notdir $(wildcard cells/lup_*))
+KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
+export KLAYOUT_PATH
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds $(KIT))
+endif
+
+.PHONY: all lupgen cells views check test signoff bench clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+# GENERATOR
+lupgen: $(LUPGEN)
+
+$(LUPGEN): lupgen/CMakeLists.txt $(wildcard lupgen/src/* lupgen/tests/*)
+	cmake -S lupgen -B build/lupgen -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/lupgen -j $(JOBS)
+
+# CELLS
+cells: build/lef/lup_site.lef $(CELLS:%=build/gds/%.gds)
+
+build/lef/lup_site.lef: cells/template.sym $(LUPGEN)
+	@mkdir -p $(@D)
+	$(LUPGEN) site -o $@
+
+define cell_rules
+build/devices/$(1).request.json: cells/$(1)/$(1).sym cells/template.sym $(LUPGEN)
+	@mkdir -p $$(@D)
+	$(LUPGEN) request $$< -o $$@
+
+build/devices/$(1).json: build/devices/$(1).request.json klayout/devices.py
+	klayout -zz -r klayout/devices.py -rd request=$$< -rd gds_out=build/devices/$(1).gds -rd json_out=$$@
+
+build/gds/$(1).gds: cells/$(1)/$(1).sym build/devices/$(1).json cells/template.sym $(LUPGEN)
+	@mkdir -p build/gds build/lef
+	$(LUPGEN) build $$< --devices build/devices/$(1).json --device-gds build/devices/$(1).gds \
+	  --gds $$@ --lef build/lef/$(1).lef --shapes build/gds/$(1).shapes
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+# Copy the LEF views that make has just built into lef/, to be committed.
+views: cells
+	cp build/lef/*.lef lef/
+
+# TESTS AND SIGN-OFF
+check: test signoff
+
+test: cells
+	ctest --test-dir build/lupgen --output-on-failure -j 2
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: cells
+	signoff run signoff/lupeck.toml
+
+bench: cells
+	$(PYTHON) tests/bench.py $(CELLS)
+
+clean:
+	rm -rf build

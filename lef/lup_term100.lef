@@ -1,0 +1,129 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO lup_term100
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN lup_term100 0 0 ;
+  SIZE 15.36 BY 10.08 ;
+  SYMMETRY X Y ;
+  SITE lup_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.54 5.84 6.34 6.24 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.54 2.72 6.34 3.12 ;
+    END
+  END A_N
+  PIN VBB
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 7.67 15.36 7.87 ;
+    END
+  END VBB
+  PIN VCAS
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 8.09 15.36 8.29 ;
+    END
+  END VCAS
+  PIN VCC
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 9.77 15.36 10.39 ;
+      LAYER Metal3 ;
+        RECT 0 9.03 15.36 11.13 ;
+    END
+  END VCC
+  PIN VCS
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 1.37 15.36 1.57 ;
+    END
+  END VCS
+  PIN VEE
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 -1.05 15.36 1.05 ;
+    END
+  END VEE
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.31 15.36 0.31 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2 0.31 3 1.78 ;
+      RECT 0.43 1.78 8.91 2.04 ;
+      RECT 1.46 2.77 6.42 3.07 ;
+      RECT 1.46 4 6.42 4.02 ;
+      RECT 1.46 4.02 8.42 4.62 ;
+      RECT 1.46 4.62 6.42 4.96 ;
+      RECT 1.46 5.89 6.42 6.19 ;
+      RECT 7.42 7.64 7.88 7.9 ;
+      RECT 0.43 2.04 0.69 8.65 ;
+      RECT 8.65 2.04 8.91 8.65 ;
+      RECT 0.43 8.65 8.91 8.91 ;
+    LAYER Metal2 ;
+      RECT 8.2 4.265 8.4 4.31 ;
+      RECT 13.58 4.265 13.78 4.31 ;
+      RECT 8.2 4.31 13.78 4.51 ;
+      RECT 8.2 4.51 8.4 4.555 ;
+      RECT 13.58 4.51 13.78 4.555 ;
+      RECT 8.68 6.57 8.88 7.29 ;
+      RECT 7.55 7.41 7.75 8.13 ;
+      RECT 1.055 9.475 1.345 9.975 ;
+      RECT 2.975 9.475 3.265 9.975 ;
+      RECT 4.895 9.475 5.185 9.975 ;
+      RECT 6.815 9.475 7.105 9.975 ;
+      RECT 8.735 9.475 9.025 9.975 ;
+      RECT 10.655 9.475 10.945 9.975 ;
+      RECT 12.575 9.475 12.865 9.975 ;
+      RECT 14.495 9.475 14.785 9.975 ;
+    LAYER Metal3 ;
+      RECT 13.32 4.31 14.04 4.51 ;
+      RECT 8.42 6.83 9.14 7.03 ;
+    LAYER Metal4 ;
+      RECT 13.58 4.05 13.78 4.77 ;
+      RECT 8.68 6.57 8.88 7.29 ;
+    LAYER Metal5 ;
+      RECT 13.37 4.1 13.99 4.72 ;
+      RECT 0.4 0.6 12.7 9.5 ;
+    LAYER TopMetal1 ;
+      RECT 1.51 1.27 11.59 3.59 ;
+      RECT 1.51 3.59 14.5 5.23 ;
+      RECT 1.51 5.23 11.59 8.83 ;
+  END
+END lup_term100
+
+END LIBRARY

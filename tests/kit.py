@@ -1,0 +1,47 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def models():
+    return pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run_ngspice(deck):
+    """Run a deck in a folder of its own with the kit's .spiceinit; return what it printed."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    with tempfile.TemporaryDirectory(prefix="lupeck_ngspice_") as folder:
+        shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
+        Path(folder, "deck.sp").write_text(deck)
+        env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=300)
+    if done.returncode != 0:
+        raise RuntimeError("ngspice failed:\n" + done.stdout + done.stderr)
+    return done.stdout

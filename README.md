@@ -1,0 +1,34 @@
+# lupeck
+
+lupeck is a SiGe ECL cell kit for IHP SG13G2. Its cells are meant for the timing front-ends of clocking blocks (dividers, phase detectors, DCOs and TDCs), read out through sg13g2_stdcell logic. The central gate is the active-pull-down ECL gate of the Electronics Letter "New ECL gate in BiFET process" (Oklobdzija, 1993), re-sized for the kit's npn13G2. Every layout is generated from a symbolic cell by lupgen, our C++ generator, with the kit's PCells for the devices.
+
+## Build and test
+
+On a fresh machine two commands do all of the set-up and the whole check:
+
+    make          # builds lupgen, then every cell's GDS and LEF under build/
+    make check    # lupgen's unit tests, our own tests, then signoff run signoff/lupeck.toml
+
+Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with klayout, ngspice, magic, netgen and signoff on the PATH. `make views` copies the LEF views that were just built into `lef/`, where they are committed. `make bench` times lupgen against the KLayout device step for every cell.
+
+| folder | contents |
+|---|---|
+| `lupgen/` | the generator (C++17, CMake, Boost), with its Boost.Test unit tests |
+| `klayout/` | the script that draws the kit's PCells and writes their terminal shapes |
+| `cells/` | `template.sym` and, per cell, `NAME/NAME.sym` (layout) and `NAME/NAME.spice` (schematic) |
+| `benches/` | ngspice decks for the specification rows |
+| `lef/` | committed LEF views, made by lupgen |
+| `signoff/` | the configuration, the locked specification and the pending list |
+| `study/` | short simulations and counts behind the plan's numbers |
+| `tests/` | our own tests; their inputs in `tests/cases/` |
+| `doc/` | the template, the symbolic format and the design review |
+
+## Sign-off
+
+`signoff` is a tool that this project needs and does not ship. It judges what the project has built: the kit's DRC and LVS on every cell, abutment, extraction, the LEF views, originality against the kit's cells, and the specification rows on extracted netlists at every corner. Its last line is the verdict:
+
+- `SIGNOFF PASS`: every check passed. Only this is signed off.
+- `SIGNOFF OPEN`: every item that failed is listed in `signoff/pending`, with its reason.
+- `SIGNOFF FAIL` or `SIGNOFF ERROR`: something failed that is not listed, or the configuration could not be read. CI fails.
+
+`signoff/pending` is the one list of what is not done yet: unmet figures, cells, rows and faults of the plan that are not built, and our own failing cases (rows starting with `miss:`). No release is cut while it holds a row.
