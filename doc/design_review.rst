@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan went through a design review before any cell was drawn. This table keeps each finding with the case that showed it, the fix taken, and the test or run that will hold the fix. Where that test is not built yet, the row of ``signoff/pending`` that keeps it open is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 8 22 26
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - VCAS cannot come from a follower
+     - A follower puts VCAS at most one VBE under VCC, about 2.52 V. The cascode emitters then sit above the latch's data-pair emitters and the pair saturates at every corner.
+     - serious
+     - VCAS is a resistor drop from VCC in lup_bias_vcs, held by a shunt regulator and decoupled with MIM capacitance.
+     - Rows ``bias_vcas`` and ``bias_vcas_low``. Open: ``todo:cell:lup_bias_vcs``, ``lupeck:spec:bias_vcas``, ``lupeck:spec:bias_vcas_low``.
+   * - 2
+     - the APD control MOS devices do not switch
+     - MN1 saw a 0.3 V gate swing against a source near 1.95 V with a 0.56 V threshold, so it conducted in both states. At -40 C and 3.465 V MN2 carried 3.5 uA, so Q2 never turned on.
+     - serious
+     - No control MOS relies on 0.3 V against a source near 2 V. The APD issue opens with a study of the control circuit at all corners.
+     - Rows ``apd_q2_static`` and ``apd_fall_rise``. Open: ``todo:study:apd_control``, ``lupeck:spec:apd_q2_static``, ``lupeck:spec:apd_fall_rise``.
+   * - 3
+     - Q2's emitter return caps the pull-down
+     - The resistor that keeps VCE(Q2) under 1.4 V at VOH limits the pull-down near 1 mA, so a 100 fF fall takes at least 37 ps against 9 ps for the rise.
+     - serious
+     - Q2 returns to a low-impedance level. The template reserves Metal3 tracks 4 to 6 for its strap, in case the study makes the level in a shared cell.
+     - Rows ``apd_pulldown_ratio`` and ``apd_fall_rise``. Open: ``todo:study:apd_control``, ``lupeck:spec:apd_pulldown_ratio``.
+   * - 4
+     - rails and straps break current density
+     - A 0.44 um Metal1 rail carries 0.44 mA while one buffer draws 2 mA, and VEE fed only at row ends dropped the tail current by about 16 % at 125 C.
+     - serious
+     - VCC and VEE run on 2.10 um Metal3 straps joined to Metal4 stripes every 40.32 um. ``doc/template.md`` gives every strap's capacity and VEE's rise (under 3 mV).
+     - The current table of ``doc/template.md``, done. The routed block's power-grid run with electromigration is open: ``todo:block:power_grid_em``.
+   * - 5
+     - no lupeck output can drive lup_term100
+     - With the centre tap only decoupled, an emitter follower cannot sink the DC current of 100 ohm, and the swing falls to about 56 mV.
+     - serious
+     - lup_term100 terminates off-chip lines only, with its centre tap held at VBB through rhigh.
+     - ``benches/term.sp`` measures the differential resistance (``term_rdiff``, met at all corners). The bench from 50 ohm sources into lup_ecl_buf_x1 is open: ``miss:term_into_ecl_buf``.
+   * - 6
+     - straps break at placement gaps
+     - The flow leaves gaps between cells, so every Metal3 strap and VEE opens at the first gap.
+     - serious
+     - lup_fill cells of 1, 2, 4 and 8 sites carry the rails and straps, and lup_bias_vcs sits at fixed sites.
+     - LVS of the routed block with VEE as one net. Open: ``todo:cell:lup_fill``, ``todo:block:routed``, ``lupeck:routed``.
+   * - 7
+     - the latch cannot leave its HBT columns
+     - At 8.40 um only two Metal1 tracks crossed an HBT column once its ring was tied on both sides, and six nets had to leave a four-column group.
+     - serious
+     - The cell is 10.08 um tall and Metal3 carries signal tracks between the straps.
+     - ``study/template_tracks.py`` counts at least five free Metal1 tracks over a column at any height, six at the 4.80 um centre, done. The routed latch is open: ``todo:cell:lup_apd_latch``, ``todo:router:maze``.
+   * - 8
+     - area budgets below the device count
+     - lup_apd_buf_x1's 13 HBT columns alone exceeded its 500 um2 budget at 8.40 um.
+     - serious
+     - Budgets of 900, 1100 and 1400 um2 from the column count.
+     - An area goal lands with each cell. Open with the cells: ``todo:cell:lup_ecl_buf_x1``, ``todo:cell:lup_apd_buf_x1``, ``todo:cell:lup_apd_latch``.
+   * - 9
+     - corners miss the worst headroom and breakdown
+     - The tail node is lowest at -40 C, 3.135 V and wcs, and the cold corner used bcs, which hides the worst VCE at -40 C and 3.465 V.
+     - moderate
+     - Breakdown and headroom rows run at every combination of -40 C and 125 C with 3.135 V and 3.465 V at each corner.
+     - The locked rows carry these combinations. They run once the cells exist: ``lupeck:spec:ecl_vce`` and the other VCE and tail rows.
+   * - 10
+     - the order of work skipped the characteriser
+     - The first step signed off lup_ecl_buf_x1 before the router, the bias fixture or a characteriser existed.
+     - moderate
+     - The order of work now builds the generator and a passive cell first, then the router, bias, reference buffer, characteriser and the APD cells.
+     - None needed.
+
+Second review
+-------------
+
+A second reading of the plan raised five more cases. Each was checked with the shortest simulation that could show it, in ``study/review2/`` (``run.sh`` runs them all in about 6 s; the figures below are from its run on 2026-12-19). The decks use the kit's VBIC card, with ideal sources for the tail, pull-downs and bias where the case does not depend on them. The reference deck gives the plan's VBE at 1 mA to within 0.5 mV (0.925, 0.875 and 0.795 V). All five cases hold. None of the parts they concern is built yet, so each rule is written into a specification row of ``signoff/lupeck.toml`` or a ``miss:`` row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 14 26
+
+   * - #
+     - case
+     - what the short run showed
+     - status
+     - rule and open row
+   * - 1
+     - No row limits MOS voltages, so an APD control gate can be overstressed.
+     - A follower with a 0.15 mA pull-down sits at 2.75 to 2.77 V at 125 C and 3.465 V (``mn2_gate_drive.cir``). MN2 with its source near VEE would see that much across its gate oxide, 1.45 V over the 1.32 V of an sg13_lv_nmos.
+     - not built yet
+     - Rows ``ecl_mos_stress``, ``apd_mos_stress``, ``latch_mos_stress`` and ``bias_mos_stress``: the largest VGS, VGD or VDS of every MOS over its type's limit, at most 1, at every breakdown combination. Open: ``lupeck:spec:*_mos_stress``.
+   * - 2
+     - Single-ended drive takes the tail node about 150 mV under its budget.
+     - At -40 C, 3.135 V, wcs and ss, with followers at 1 mA, the tail node falls from 0.310 V to 0.164 V when the complement is on VBB and the input at VOL, and a 20/0.5 um sg13_lv_nmos tail set for 1 mA drops to 0.839 mA (``tail_headroom.cir``). Leaner followers raise the node, but even at 0.30 V that tail loses 5 % to its output conductance.
+     - not built yet
+     - The tail is sized for its current at 0.16 V of drain. Rows ``ecl_tail_se``, ``apd_tail_se``, ``latch_tail_se`` and the matching ``*_swing_se`` rows run single-ended at every headroom combination. Open: ``lupeck:spec:*_tail_se``, ``lupeck:spec:*_swing_se``.
+   * - 3
+     - Q2's pull-down needs a low-impedance return level that nothing provides.
+     - The return level must lie between 1.37 V (VOH - 1.4 V at 125 C, 3.465 V) and 1.61 V (VOL less Q2's 0.33 V knee at 0.6 mA, -40 C, 3.135 V), a window of 0.24 V (``q2_return_window.cir``). VEE is far under it, and VBB (2.10 to 2.59 V) and VCAS (2.69 to 3.02 V) far above.
+     - still open
+     - The template reserves Metal3 tracks 4 to 6 for a shared return strap, so a shared level needs no change to finished cells. The APD study decides which cell makes the level and counts its current in ``apd_supply_ratio``. Open: ``miss:q2_return_level``, ``todo:study:apd_control``.
+   * - 4
+     - One VBB cannot sit at the midpoint of followers run at different currents.
+     - At 125 C a follower at 0.15 mA sits 54 mV above one at 0.5 mA, and one at 20 uA sits 130 mV above it. A pair whose input is only 40 mV under its reference steers 70 % of its tail (``follower_level_offset.cir``).
+     - not built yet
+     - VBB is measured against the settled outputs of every driver cell: rows ``ecl_vbb_error``, ``apd_vbb_error`` and ``latch_vbb_error``. Output followers of all cells run at one static current density with a lower bound. Open: ``lupeck:spec:*_vbb_error``, ``miss:follower_density``.
+   * - 5
+     - The allowed VCAS error exceeds the cascode's breakdown margin.
+     - At -40 C, 3.465 V and wcs the cascode reaches 1.394 V as it turns on after a long off time. With VCAS 30 mV low it reaches 1.423 V, over the 1.4 V limit (``cascode_breakdown.cir``). The static off cascode rests near 1.10 V, because its emitter floats up.
+     - not built yet
+     - Row ``bias_vcas_low`` holds VCAS within 10 mV under VCC - 0.45 V at every breakdown combination. The cell VCE rows run with lup_bias_vcs carrying its full permitted load. Open: ``lupeck:spec:bias_vcas_low``, ``miss:vce_full_bias_load``.
+
+Two results run against the plan's arithmetic and matter beyond these cases. The kit's VBE falls faster with current than kT/q ln(I) predicts (28 mV from 1 mA to 0.5 mA at -40 C), so a level worked out from the 1 mA VBE is off wherever a device runs below 1 mA. And the worst cascode VCE is a transient at turn-on, not the static off state, so the VCE rows need transient benches with sharp edges.
