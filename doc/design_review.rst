@@ -7,7 +7,7 @@ The plan went through a design review before any cell was drawn. This table keep
    :header-rows: 1
    :widths: 4 18 22 8 22 26
 
-   * - #
+   * - no.
      - finding
      - failing case
      - severity
@@ -83,7 +83,7 @@ A second reading of the plan raised five more cases. Each was checked with the s
    :header-rows: 1
    :widths: 4 22 34 14 26
 
-   * - #
+   * - no.
      - case
      - what the short run showed
      - status

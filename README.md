@@ -9,7 +9,7 @@ On a fresh machine two commands do all of the set-up and the whole check:
     make          # builds lupgen, then every cell's GDS and LEF under build/
     make check    # lupgen's unit tests, our own tests, then signoff run signoff/lupeck.toml
 
-Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with klayout, ngspice, magic, netgen and signoff on the PATH. `make views` copies the LEF views that were just built into `lef/`, where they are committed. `make bench` times lupgen against the KLayout device step for every cell.
+Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with klayout, ngspice, magic, netgen and signoff on the PATH. lupgen needs CMake, g++ and Boost (Polygon, JSON, Program_options, Test) from Debian's packages; `.ci/run` installs them. Every package that the plan names is served here, so nothing stands in for one. Our own tests use Python's unittest and need a Python with the klayout module (`PYTHON_EXE`, or `python3`). `make views` copies the LEF views that were just built into `lef/`, where they are committed. `make bench` times lupgen against the KLayout device step for every cell.
 
 | folder | contents |
 |---|---|

@@ -14,6 +14,8 @@ All lengths are in um. A coordinate is one of:
 | `sN` | x of site edge N, N x 0.48 | `s3` = 1.44 |
 | `cN` | x of Metal2 track N, 0.24 + N x 0.48 | `c2` = 1.20 |
 | `rN` | y of Metal1 and Metal3 track N, 0.21 + N x 0.42 | `r18` = 7.77 |
+
+`sN` and `cN` are x coordinates only, and `rN` is a y coordinate only. The template's Metal1 and Metal3 tracks must agree for `rN` to mean one thing.
 | any of these with `+D` or `-D` | offset by D um | `r10+0.05` |
 
 Pitches and offsets come from the template's `tracks` statements. A point is written `X,Y` with no blank. Every resulting coordinate must lie on the kit's manufacturing grid (the `grid` value of the kit's rule JSON, 0.005 um).
@@ -49,13 +51,13 @@ A strap of width WIDTH runs along the centre line P1, P2, ... Each segment must 
 
 ### via
 
-`via NET Metal1 Metal2 P` places one Via1 at P. With LOWER and UPPER more than one level apart it places the whole stack, for example Metal1 to TopMetal1 gives Via1, Via2, Via3, Via4 and TopVia1 centred on P. `array COLS ROWS` repeats it, by default at the smallest pitch that the via spacing rules allow (the array rule applies above three rows and three columns), or at DX and DY.
+`via NET Metal1 Metal2 P` places one Via1 at P. With LOWER and UPPER more than one level apart it places the whole stack, for example Metal1 to TopMetal1 gives Via1, Via2, Via3, Via4 and TopVia1 centred on P. `array COLS ROWS` repeats it to the right and upwards, with P the centre of the lower left cut. The default pitch is the largest cut size plus space among the stack's levels, with the array space (`V1_b1`, `Vn_b1`) once the array has more rows and more columns than the kit's `V1_b1_nr` or `Vn_b1_nr`. DX and DY override it.
 
-Every metal that a via touches gets a pad. The pad encloses the cut by the larger of the two enclosure rules that apply to that metal (from the cut below and the cut above), with the end-cap enclosure along the layer's preferred direction (horizontal for Metal1, Metal3 and Metal5, vertical for Metal2 and Metal4). Where the piece of metal that a pad merges into (with straps, rails, other pads and device terminals of the same net) is still under the layer's minimum area, the pad is lengthened along the preferred direction, symmetrically unless `extend` says which way. TopMetal1 pads are squares of the TopMetal1 minimum width.
+Every metal that a via touches gets a pad, unless same-net metal (a strap, rail, ring, pin or device terminal) already encloses the cut by the side enclosure all round and by the end cap on two opposite sides. The pad encloses the cut by the larger of the two enclosure rules that apply to that metal (from the cut below and the cut above), with the end-cap enclosure along the layer's preferred direction (horizontal for Metal1, Metal3 and Metal5, vertical for Metal2 and Metal4). Where the piece of metal that a pad merges into (with straps, rails, other pads and device terminals of the same net) is still under the layer's minimum area, the pad is lengthened along the preferred direction, symmetrically unless `extend` says which way. A pad lengthened one way keeps only the side enclosure at its fixed end and has the end cap on both long sides. Pads are at least the layer's minimum width, and TopMetal1 pads at least `TM1_a` each way. The kit's DRC JSON has no `Mn_c1`, so lupgen takes keys missing there from the PyCell JSON beside it (`sg13g2_tech.json`); a key in neither file is an error.
 
 ### ring
 
-A ring of Activ and pSD, with Cont on all four sides and Metal1 over it, around the union of the named devices' bounding boxes. Width, clearance, pSD enclosure and the largest contact pitch are the template's `tap` values. The ring's Metal1 is on NET. lupgen does not join the ring to a rail; the cell draws that strap.
+A ring of Activ and pSD, with Cont on all four sides and a narrower Metal1 ring centred on it, around the union of the named devices' bounding boxes. Activ width, Metal1 width, clearance, pSD enclosure and the largest contact pitch are the template's `tap` values. The ring's Metal1 is on NET. lupgen does not join the ring to a rail; the cell draws that strap.
 
 ### pin
 
@@ -63,7 +65,7 @@ A rectangle on LAYER with the pin purpose and a label at its centre. On Metal2 t
 
 ### keepout
 
-Nothing that lupgen draws may overlap the region on LAYER, and the LEF covers it with an obstruction.
+Nothing that lupgen draws may overlap the region on LAYER, template straps and devices included, and the LEF covers it with an obstruction.
 
 ## Template statements
 
@@ -72,9 +74,9 @@ Nothing that lupgen draws may overlap the region on LAYER, and the LEF covers it
 | `site NAME WIDTH HEIGHT` | the row site |
 | `tracks LAYER PITCH OFFSET` | the track grid of a layer, along its preferred direction |
 | `strap NET LAYER WIDTH across Y USE` | a horizontal strap over the whole cell width, centred at Y; USE is `power`, `ground` or `signal` |
-| `railvia NET LOWER UPPER Y every N from K [extend up\|down]` | vias between a rail and its strap on every Nth Metal2 track from track K |
-| `reserve LAYER FROM TO NAME` | tracks FROM to TO of LAYER are kept free in every cell |
-| `tap KIND width W pitch P psd E clear C` | the tap policy used by `ring` |
+| `railvia NET LOWER UPPER Y every N from K [extend up\|down]` | vias between a rail and its strap on every Nth Metal2 track from track K, where the pads keep the side margins |
+| `reserve LAYER FROM TO NAME` | tracks FROM to TO of LAYER are kept free of cell drawing and devices in every cell |
+| `tap ptap width W metal M pitch P psd E clear C` | the tap policy used by `ring` |
 | `end` | ends the template |
 
 A strap centred on the top or bottom edge is shared with the flipped row beside it, as the rails are. Every template strap becomes a LEF pin of its net with `SHAPE ABUTMENT`, and its label is written in every cell.
@@ -85,10 +87,10 @@ lupgen refuses a layout that breaks any of these, and names the rule key of the 
 
 - every coordinate on the grid (`grid`);
 - every wire and pad at least the layer's minimum width (`M1_a`, `Mn_a`, `TM1_a`);
-- shapes of different nets on one layer at least the layer's space apart, or the wide-metal space where either shape is wider than its threshold (`M1_b`, `M1_e`, `Mn_b`, `Mn_e`, `Mn_f`, `TM1_b`), device shapes included;
+- shapes on one metal layer at least the layer's space apart, between nets and between separate pieces of one net, device shapes included; the wide-metal space (`M1_e`, `M1_f`, `Mn_e`, `Mn_f`) applies where either shape is wider than its threshold over a parallel run longer than the rule's run length (`M1_b`, `Mn_b`, `TM1_b` otherwise);
 - every merged piece of metal at least the minimum area (`M1_d`, `Mn_d`);
 - via cuts at their fixed size and spacing (`V1_a`, `V1_b`, `V1_b1`, `Vn_a`, `Vn_b`, `Vn_b1`, `TV1_a`, `TV1_b`);
-- every shape other than a template strap or rail at least half the layer's space from each cell edge, so that cells abut in any flip;
-- ring contacts no farther apart than the tap pitch;
+- every shape other than a template strap or rail at least half the layer's space from each cell edge, rounded up to the grid and taken from the wide rule for wide shapes, so that cells abut in any flip (nSD has no space rule in the kit's JSON and is not checked);
+- ring contacts no farther apart than the tap pitch and no closer than `Cnt_a` + `Cnt_b`, with `Cnt_c` of Activ and `M1_c` of Metal1 beside them;
 - nothing in a reserved band or a keep-out;
 - every net in one connected piece, device terminals included, and no two nets touching.
