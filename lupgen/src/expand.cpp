@@ -27,16 +27,9 @@ struct Pad {
 };
 
 struct ViaRequest {
-  std::string net;
-  int lower = 0;
+  ViaStatement via;
+  int lower = 0;  // conductor indices of via.lower and via.upper
   int upper = 0;
-  Point at;
-  int cols = 1;
-  int rows = 1;
-  bool pitch_given = false;
-  Length dx = 0;
-  Length dy = 0;
-  std::string extend;
   Origin origin;
   bool from_template = false;
 };
@@ -108,19 +101,8 @@ Layout Expander::run() {
   bands();
   railvias();
   for (const auto& statement : cell.vias) {
-    ViaRequest request;
-    request.net = statement.net;
-    request.lower = conductor_index(statement.lower);
-    request.upper = conductor_index(statement.upper);
-    request.at = statement.at;
-    request.cols = statement.cols;
-    request.rows = statement.rows;
-    request.pitch_given = statement.pitch_given;
-    request.dx = statement.dx;
-    request.dy = statement.dy;
-    request.extend = statement.extend;
-    request.origin = cell.at(statement.line);
-    via(request);
+    via(ViaRequest{statement, conductor_index(statement.lower), conductor_index(statement.upper),
+                   cell.at(statement.line), false});
   }
   settle_pads();
   return layout;
@@ -174,15 +156,11 @@ void Expander::railvias() {
       Length x = row.track("Metal2", n, origin);
       if (x - reach_needed >= cell.width) break;
       if (x - reach_needed < 0 || x + reach_needed > cell.width) continue;
-      ViaRequest request;
-      request.net = rail.net;
-      request.lower = lower;
-      request.upper = upper;
-      request.at = Point{x, rail.y};
-      request.extend = rail.extend;
-      request.origin = origin;
-      request.from_template = true;
-      via(request);
+      ViaStatement statement;
+      statement.net = rail.net;
+      statement.at = Point{x, rail.y};
+      statement.extend = rail.extend;
+      via(ViaRequest{statement, lower, upper, origin, true});
     }
   }
 }
@@ -267,6 +245,18 @@ void Expander::straps() {
 }
 
 // RINGS
+namespace {
+
+// the four sides of the band between two nested rectangles
+std::vector<Rect> frame(const Rect& outer, const Rect& inner) {
+  return {make_rect(left(outer), bottom(outer), right(outer), bottom(inner)),
+          make_rect(left(outer), top(inner), right(outer), top(outer)),
+          make_rect(left(outer), bottom(inner), left(inner), top(inner)),
+          make_rect(right(inner), bottom(inner), right(outer), top(inner))};
+}
+
+}  // namespace
+
 void Expander::rings() {
   for (const auto& ring : cell.rings) {
     const Origin origin = cell.at(ring.line);
@@ -288,31 +278,15 @@ void Expander::rings() {
     }
     const Rect inner = bloated(box, tap.clear, tap.clear);
     const Rect outer = bloated(inner, tap.width, tap.width);
-    const std::vector<Rect> sides = {
-        make_rect(left(outer), bottom(outer), right(outer), bottom(inner)),
-        make_rect(left(outer), top(inner), right(outer), top(outer)),
-        make_rect(left(outer), bottom(inner), left(inner), top(inner)),
-        make_rect(right(inner), bottom(inner), right(outer), top(inner))};
-    for (const auto& side : sides) add("Activ.drawing", ring.net, side, Kind::ring, origin, false);
+    for (const auto& side : frame(outer, inner)) add("Activ.drawing", ring.net, side, Kind::ring, origin, false);
 
     // Metal1 centred on the Activ ring; under 0.3 um it keeps the narrow Metal1 space
     const Rect centre_line = bloated(inner, tap.width / 2, tap.width / 2);
-    const Rect metal_outer = bloated(centre_line, tap.metal / 2, tap.metal / 2);
-    const Rect metal_inner = bloated(centre_line, -tap.metal / 2, -tap.metal / 2);
-    for (const auto& side : {
-             make_rect(left(metal_outer), bottom(metal_outer), right(metal_outer), bottom(metal_inner)),
-             make_rect(left(metal_outer), top(metal_inner), right(metal_outer), top(metal_outer)),
-             make_rect(left(metal_outer), bottom(metal_inner), left(metal_inner), top(metal_inner)),
-             make_rect(right(metal_inner), bottom(metal_inner), right(metal_outer), top(metal_inner))}) {
+    for (const auto& side : frame(bloated(centre_line, tap.metal / 2, tap.metal / 2),
+                                  bloated(centre_line, -tap.metal / 2, -tap.metal / 2))) {
       add("Metal1.drawing", ring.net, side, Kind::ring, origin, false);
     }
-    const Rect psd_outer = bloated(outer, tap.psd, tap.psd);
-    const Rect psd_inner = bloated(inner, -tap.psd, -tap.psd);
-    for (const auto& side : {
-             make_rect(left(psd_outer), bottom(psd_outer), right(psd_outer), bottom(psd_inner)),
-             make_rect(left(psd_outer), top(psd_inner), right(psd_outer), top(psd_outer)),
-             make_rect(left(psd_outer), bottom(psd_inner), left(psd_inner), top(psd_inner)),
-             make_rect(right(psd_inner), bottom(psd_inner), right(psd_outer), top(psd_inner))}) {
+    for (const auto& side : frame(bloated(outer, tap.psd, tap.psd), bloated(inner, -tap.psd, -tap.psd))) {
       add("pSD.drawing", ring.net, side, Kind::ring, origin, false);
     }
     layout.widths.push_back(WidthRecord{1, tap.metal, "ring", origin});
@@ -441,38 +415,38 @@ void Expander::via(const ViaRequest& request) {
       throw Error(origin, "half of " + rule.size_key + " " + format_um(size) + " is off the grid");
     }
     Length space = rules.length(rule.space_key);
-    if (!rule.array_count_key.empty() && request.cols > rules.count(rule.array_count_key) &&
-        request.rows > rules.count(rule.array_count_key)) {
+    if (!rule.array_count_key.empty() && request.via.cols > rules.count(rule.array_count_key) &&
+        request.via.rows > rules.count(rule.array_count_key)) {
       space = std::max(space, rules.length(rule.array_space_key));
     }
     pitch = std::max(pitch, size + space);
   }
-  const Length dx = request.pitch_given ? request.dx : pitch;
-  const Length dy = request.pitch_given ? request.dy : pitch;
+  const Length dx = request.via.pitch_given ? request.via.dx : pitch;
+  const Length dy = request.via.pitch_given ? request.via.dy : pitch;
 
   std::vector<Rect> boxes(cut_count);
   for (int k = request.lower; k < request.upper; ++k) {
     const Length size = rules.length(cut_rule(k).size_key);
     const Length half = size / 2;
-    for (int i = 0; i < request.cols; ++i) {
-      for (int j = 0; j < request.rows; ++j) {
-        const Length x = request.at.x + i * dx;
-        const Length y = request.at.y + j * dy;
-        add(cut_name(k) + ".drawing", request.net, make_rect(x - half, y - half, x + half, y + half),
+    for (int i = 0; i < request.via.cols; ++i) {
+      for (int j = 0; j < request.via.rows; ++j) {
+        const Length x = request.via.at.x + i * dx;
+        const Length y = request.via.at.y + j * dy;
+        add(cut_name(k) + ".drawing", request.via.net, make_rect(x - half, y - half, x + half, y + half),
             Kind::cut, origin, request.from_template);
       }
     }
-    boxes[k] = make_rect(request.at.x - half, request.at.y - half,
-                         request.at.x + (request.cols - 1) * dx + half,
-                         request.at.y + (request.rows - 1) * dy + half);
-    layout.arrays.push_back(CutArray{k, request.cols, request.rows, dx, dy, origin});
+    boxes[k] = make_rect(request.via.at.x - half, request.via.at.y - half,
+                         request.via.at.x + (request.via.cols - 1) * dx + half,
+                         request.via.at.y + (request.via.rows - 1) * dy + half);
+    layout.arrays.push_back(CutArray{k, request.via.cols, request.via.rows, dx, dy, origin});
   }
 
   for (int c = request.lower; c <= request.upper; ++c) {
     Pad pad;
     pad.conductor = c;
-    pad.net = request.net;
-    pad.extend = request.extend;
+    pad.net = request.via.net;
+    pad.extend = request.via.extend;
     pad.origin = origin;
     pad.from_template = request.from_template;
     if (c > request.lower) pad.levels.push_back(Level{boxes[c - 1], enclosure_above(rules, c - 1)});
