@@ -27,7 +27,7 @@ The height follows from the HBT column. An npn13G2 with its substrate-tie ring i
 
 Every strap runs across the whole cell and is a LEF pin with SHAPE ABUTMENT. The edge straps are shared with the flipped row beside, as the rails are. The placer leaves gaps between cells, so the rows are filled with lup_fill cells of 1, 2, 4 and 8 sites, which carry every rail and strap and nothing else, and lup_bias_vcs is placed at fixed sites. A gap then never opens VEE or a bias net. VSS is the substrate and is joined to VEE only outside the cells, so VEE and the bias nets never use the Metal1 rails.
 
-In every cell the VCC rail is joined to the VCC strap by a Via1 and Via2 stack on every fourth Metal2 track, starting at track 2. The Metal2 pad of each stack is 0.29 um x 0.72 um and reaches down from 0.105 um under the top edge, so three of every four Metal2 tracks can still cross the rail. The rail only distributes VCC locally. A cell whose VCC current exceeds what its stacks carry (0.4 mA per stack) draws it from the Metal3 strap through its own vias.
+In every cell the VCC rail is joined to the VCC strap by a Via1 and Via2 stack on every fourth Metal2 track, starting at track 2. The Metal2 pad of each stack is 0.29 um wide and 0.50 um tall (the minimum area) and reaches down from 0.105 um under the top edge, so three of every four Metal2 tracks can still cross the rail. The rail only distributes VCC locally. A cell whose VCC current exceeds what its stacks carry (0.4 mA per stack) draws it from the Metal3 strap through its own vias.
 
 The rail is 0.62 um wide so that a Via1 with its enclosure fits inside the cell's half of the rail and stays 0.11 um from the edge, half the Via1 space. The cuts of two flipped rows then never come closer than the rule allows, wherever each cell puts them.
 
