@@ -96,7 +96,7 @@ What each rail and strap can carry:
 | VCS, VBB, VCAS, Metal3 | 0.20 um | 0.6 mA | one row |
 | reserved return strap, Metal3 | up to 1.0 um | 2.0 mA | one row |
 
-The routed block feeds VCC and VEE from Metal4 stripes that cross the rows every 40.32 um (84 sites). Each strap is fed from both ends of a span, so its largest current is the current that both rows draw in one half span. It stays within 4.2 mA while the rows draw no more than 0.104 mA per um of row length, averaged over any 40 um. lup_ecl_buf_x1 (about 2 mA in 900 um2, 89 um long) draws 0.022 mA/um. Over a half span of 20.16 um the strap has 9.6 squares of 88 mOhm (the Metal3 typical value), so at the full 4.2 mA, spread along the span, VEE rises by about 1.8 mV at 27 C and 2.9 mV with the largest sheet resistance at 125 C, within the 5 mV that the bias budget allows. Each Metal4 stripe crossing meets 8.4 mA from the two half spans beside it and needs at least 21 Via3 cuts on each strap.
+The routed block feeds VCC and VEE from Metal4 stripes that cross the rows every 40.32 um (84 sites). Each strap is fed from both ends of a span, so its largest current is the current that both rows draw in one half span. It stays within 4.2 mA while the rows draw no more than 0.104 mA per um of row length, averaged over any 40 um. lup_ecl_buf_x1 (about 2 mA in 900 um2, 89 um long) draws 0.022 mA/um. Over a half span of 20.16 um the strap has 9.6 squares of 88 mOhm (the Metal3 typical value), so at the full 4.2 mA, spread along the span, VEE rises by about 1.8 mV at 27 C and 2.8 mV with the largest sheet resistance (103 mOhm) and its temperature coefficient at 125 C, within the 5 mV that the bias budget allows. Each Metal4 stripe crossing meets 8.4 mA from the two half spans beside it and needs at least 21 Via3 cuts on each strap.
 
 A net whose peak current is above what a minimum-width Metal1 track carries is drawn as an explicit strap of the width that its current needs, so the router only routes light nets.
 
