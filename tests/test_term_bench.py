@@ -1,4 +1,3 @@
-import re
 import unittest
 
 from kit import ROOT, figures, models, run_ngspice
