@@ -39,9 +39,9 @@ build/devices/$(1).json: build/devices/$(1).request.json klayout/devices.py
 	klayout -zz -r klayout/devices.py -rd request=$$< -rd gds_out=build/devices/$(1).gds -rd json_out=$$@
 
 build/gds/$(1).gds: cells/$(1)/$(1).sym build/devices/$(1).json cells/template.sym $(LUPGEN)
-	@mkdir -p build/gds build/lef
+	@mkdir -p build/gds build/lef build/access
 	$(LUPGEN) build $$< --devices build/devices/$(1).json --device-gds build/devices/$(1).gds \
-	  --gds $$@ --lef build/lef/$(1).lef --shapes build/gds/$(1).shapes
+	  --gds $$@ --lef build/lef/$(1).lef --shapes build/gds/$(1).shapes --access build/access/$(1).txt
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 

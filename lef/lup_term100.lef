@@ -22,7 +22,7 @@ MACRO lup_term100
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.54 2.72 6.34 3.12 ;
+        RECT 1.54 2.72 6.34 3.32 ;
     END
   END A_N
   PIN VBB
@@ -95,22 +95,31 @@ MACRO lup_term100
       RECT 2 0.31 3 1.78 ;
       RECT 0.43 1.78 8.91 2.04 ;
       RECT 1.46 2.77 6.42 3.07 ;
-      RECT 1.46 4 6.42 4.02 ;
-      RECT 1.46 4.02 8.42 4.62 ;
-      RECT 1.46 4.62 6.42 4.96 ;
+      RECT 7.295 3.465 7.585 3.58 ;
+      RECT 7.295 3.58 7.88 3.675 ;
+      RECT 7.42 3.675 7.88 3.84 ;
+      RECT 1.46 4 6.42 4.305 ;
+      RECT 1.46 4.305 8.065 4.515 ;
+      RECT 1.46 4.515 6.42 4.96 ;
       RECT 1.46 5.89 6.42 6.19 ;
-      RECT 7.42 7.64 7.88 7.9 ;
-      RECT 0.43 2.04 0.69 8.65 ;
-      RECT 8.65 2.04 8.91 8.65 ;
-      RECT 0.43 8.65 8.91 8.91 ;
+      RECT 7.42 7.14 7.88 7.245 ;
+      RECT 7.42 7.245 8.065 7.4 ;
+      RECT 7.775 7.4 8.065 7.455 ;
+      RECT 7.295 7.665 8.065 7.875 ;
+      RECT 0.43 2.04 0.69 8.15 ;
+      RECT 8.65 2.04 8.91 8.15 ;
+      RECT 0.43 8.15 8.91 8.41 ;
     LAYER Metal2 ;
-      RECT 8.2 4.265 8.4 4.31 ;
+      RECT 7.82 4.26 8.02 4.31 ;
       RECT 13.58 4.265 13.78 4.31 ;
-      RECT 8.2 4.31 13.78 4.51 ;
-      RECT 8.2 4.51 8.4 4.555 ;
+      RECT 7.82 4.31 13.78 4.51 ;
       RECT 13.58 4.51 13.78 4.555 ;
+      RECT 7.34 3.42 7.54 4.56 ;
+      RECT 7.82 4.51 8.02 4.56 ;
       RECT 8.68 6.57 8.88 7.29 ;
-      RECT 7.55 7.41 7.75 8.13 ;
+      RECT 7.34 7.62 7.54 7.67 ;
+      RECT 7.82 7.2 8.02 7.92 ;
+      RECT 7.295 7.67 7.585 8.17 ;
       RECT 1.055 9.475 1.345 9.975 ;
       RECT 2.975 9.475 3.265 9.975 ;
       RECT 4.895 9.475 5.185 9.975 ;

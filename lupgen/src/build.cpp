@@ -9,6 +9,8 @@
 #include <fstream>
 #include <sstream>
 
+#include "router.hpp"
+
 namespace lupgen {
 
 void OutputSet::add(const std::string& path, std::string content) {
@@ -55,6 +57,7 @@ std::string request_json(const Cell& cell) {
 
 Layout build_layout(const Kit& kit, const Template& row, const Cell& cell, const DeviceSet& devices) {
   Layout layout = expand(kit, row, cell, devices);
+  route_nets(kit, row, cell, layout);
   check_layout(kit, row, cell, layout);
   return layout;
 }

@@ -4,6 +4,7 @@
 #include <utility>
 #include <vector>
 
+#include "access.hpp"
 #include "checks.hpp"
 #include "devices.hpp"
 #include "expand.hpp"

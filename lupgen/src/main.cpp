@@ -12,7 +12,7 @@ namespace {
 const char* const usage =
     "usage: lupgen request CELL.sym -o REQUEST.json\n"
     "       lupgen build CELL.sym --devices DEV.json --device-gds DEV.gds --gds OUT.gds --lef OUT.lef"
-    " [--shapes OUT.txt]\n"
+    " [--shapes OUT.txt] [--access OUT.txt]\n"
     "       lupgen site -o SITE.lef\n";
 
 std::string required(const po::variables_map& values, const std::string& name, const std::string& command) {
@@ -32,6 +32,7 @@ int run(int argc, char** argv) {
       ("gds", po::value<std::string>(), "cell GDS to write")
       ("lef", po::value<std::string>(), "cell LEF to write")
       ("shapes", po::value<std::string>(), "text dump of the cell's own rectangles")
+      ("access", po::value<std::string>(), "pin-access report")
       ("pdk-root", po::value<std::string>(), "kit root (default $PDK_ROOT)")
       ("kit", po::value<std::string>()->default_value("ihp-sg13g2"), "kit folder under the root")
       ("template", po::value<std::string>()->default_value("cells/template.sym"), "row template");
@@ -87,6 +88,9 @@ int run(int argc, char** argv) {
       outputs.add(gds_path, gds_library(layout, structures, rects));
       outputs.add(lef_path, lef_macro(layout, row, kit));
       if (values.count("shapes")) outputs.add(values["shapes"].as<std::string>(), shapes_text(rects));
+      if (values.count("access")) {
+        outputs.add(values["access"].as<std::string>(), access_report(layout.cell, pin_access(kit, row, layout)));
+      }
     }
   }
   outputs.commit();

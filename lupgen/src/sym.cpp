@@ -184,6 +184,27 @@ void stack_layers(const Source& source, int line, const std::string& lower, cons
   }
 }
 
+// Every routed net must be drawn somewhere else in the cell or the template, and be named once.
+void check_routes(const Cell& cell, const Template& row) {
+  std::set<std::string> known;
+  for (const auto& strap : row.straps) known.insert(strap.net);
+  for (const auto& device : cell.devices) {
+    for (const auto& pin : device.pins) known.insert(pin.second);
+  }
+  for (const auto& strap : cell.straps) known.insert(strap.net);
+  for (const auto& via : cell.vias) known.insert(via.net);
+  for (const auto& ring : cell.rings) known.insert(ring.net);
+  for (const auto& pin : cell.pins) known.insert(pin.net);
+  std::set<std::string> routed;
+  for (const auto& route : cell.routes) {
+    const Origin origin{cell.file, route.line};
+    for (const auto& net : route.nets) {
+      if (!known.count(net)) throw Error(origin, "route names net " + net + ", which nothing in the cell draws");
+      if (!routed.insert(net).second) throw Error(origin, "net " + net + " is routed twice");
+    }
+  }
+}
+
 }  // namespace
 
 Length Template::track(const std::string& layer, long long n, const Origin& origin) const {
@@ -455,6 +476,12 @@ Cell parse_cell(const std::string& path, const Template& row) {
       keepout.second = reader.point(w[3], s.line);
       keepout.line = s.line;
       cell.keepouts.push_back(keepout);
+    } else if (w[0] == "route") {
+      need(source, s, 2, "route NET [NET ...]");
+      RouteStatement route;
+      route.nets.assign(w.begin() + 1, w.end());
+      route.line = s.line;
+      cell.routes.push_back(route);
     } else {
       throw Error(origin, "unknown cell statement '" + w[0] + "'");
     }
@@ -463,6 +490,7 @@ Cell parse_cell(const std::string& path, const Template& row) {
   if (cell.sites == 0) {
     throw Error(Origin{path, source.statements[index].line}, "cell " + cell.name + " has no width");
   }
+  check_routes(cell, row);
   return cell;
 }
 

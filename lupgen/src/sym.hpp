@@ -127,6 +127,11 @@ struct PinStatement {
   int line = 0;
 };
 
+struct RouteStatement {
+  std::vector<std::string> nets;
+  int line = 0;
+};
+
 struct KeepoutStatement {
   std::string layer;
   Point first;
@@ -146,6 +151,7 @@ struct Cell {
   std::vector<RingStatement> rings;
   std::vector<PinStatement> pins;
   std::vector<KeepoutStatement> keepouts;
+  std::vector<RouteStatement> routes;
   std::vector<std::pair<Length, int>> coordinates;
 
   Origin at(int line) const { return Origin{file, line}; }

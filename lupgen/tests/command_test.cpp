@@ -66,6 +66,13 @@ BOOST_FIXTURE_TEST_CASE(failed_check_writes_nothing, Fixture) {
   BOOST_TEST(!any_output());
 }
 
+BOOST_FIXTURE_TEST_CASE(unroutable_net_writes_nothing, Fixture) {
+  const Run run = run_lupgen(build("route_boxed.sym", root));
+  BOOST_TEST(run.status != 0);
+  BOOST_TEST(run.err.find("lupgen: " + case_path("route_boxed.sym") + ":9: net A: no route joins") == 0, run.err);
+  BOOST_TEST(!any_output());
+}
+
 BOOST_FIXTURE_TEST_CASE(missing_rule_file, Fixture) {
   const std::string bare = test_pdk(false);
   const Run run = run_lupgen(build("build_small.sym", bare));

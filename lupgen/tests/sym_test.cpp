@@ -73,9 +73,11 @@ BOOST_AUTO_TEST_CASE(first_cell) {
   BOOST_TEST(cell.devices[0].name == "RB");
   BOOST_TEST(cell.devices[0].params.size() == 2u);
   BOOST_TEST(cell.devices[0].pins[0].second == "A_N");
-  BOOST_TEST(cell.straps.size() == 5u);
-  BOOST_TEST(cell.vias.size() == 6u);
-  BOOST_TEST(cell.vias[4].cols == 11);
+  BOOST_TEST(cell.straps.size() == 4u);
+  BOOST_TEST(cell.vias.size() == 5u);
+  BOOST_TEST(cell.vias[3].cols == 11);
+  BOOST_TEST(cell.routes.size() == 1u);
+  BOOST_TEST(cell.routes[0].nets.size() == 2u);
   BOOST_TEST(cell.rings.size() == 1u);
   BOOST_TEST(cell.pins.size() == 2u);
   BOOST_TEST(cell.pins[0].direction == "input");
@@ -88,6 +90,8 @@ BOOST_AUTO_TEST_CASE(errors_name_file_and_line) {
   expect_parse_error("bad_orient.sym", 3, "R45");
   expect_parse_error("after_end.sym", 5, "after end");
   expect_parse_error("grid_sub.sym", 3, "grid");
+  expect_parse_error("route_garbled.sym", 4, "expected route NET");
+  expect_parse_error("route_unknown.sym", 4, "route names net Z");
 }
 
 BOOST_AUTO_TEST_SUITE_END()
