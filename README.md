@@ -14,14 +14,14 @@ Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with klayout, ng
 | folder | contents |
 |---|---|
 | `lupgen/` | the generator (C++17, CMake, Boost), with its Boost.Test unit tests |
-| `klayout/` | the script that draws the kit's PCells and writes their terminal shapes |
+| `klayout/` | the script that draws the kit's PCells and writes their terminal shapes, and `pin_access.py`, the second count of pin access from the GDS |
 | `cells/` | `template.sym` and, per cell, `NAME/NAME.sym` (layout) and `NAME/NAME.spice` (schematic); a cell without a `.sym` is not drawn yet |
-| `benches/` | ngspice decks for the specification rows, and `bias_ideal.inc`, the bias stand-in until lup_bias_vcs exists |
+| `benches/` | ngspice decks for the specification rows, `pin_access.py`, the bench that reads lupgen's pin-access reports, and `bias_ideal.inc`, the bias stand-in until lup_bias_vcs exists |
 | `lef/` | committed LEF views, made by lupgen |
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `study/` | short simulations and counts behind the plan's numbers; `study/apd/` holds the APD study's candidates and the scripts that make its tables |
 | `tests/` | our own tests; their inputs in `tests/cases/` |
-| `doc/` | the template, the symbolic format, the design review and the APD study |
+| `doc/` | the template, the symbolic format, pin access, the design review and the APD study |
 
 ## Sign-off
 
