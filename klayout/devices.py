@@ -11,9 +11,13 @@ def fail(message):
     sys.exit(1)
 
 
+# lupgen reads Manhattan polygons only. A slanted shape (the npn13G2's Activ mask and nSD block) is
+# written as its bounding box, which only widens what lupgen keeps clear of it.
 def polygons_of(region):
     out = []
     for poly in region.each_merged():
+        if not poly.is_rectilinear():
+            poly = pya.Polygon(poly.bbox())
         pts = []
         for p in poly.to_simple_polygon().each_point():
             pts += [p.x, p.y]
@@ -45,7 +49,35 @@ def cmim_terminals(layout, cell):
     return {"PLUS": plus, "MINUS": minus}
 
 
+# Each npn13G2 terminal is the drawing shape that holds the pin under the PCell's label of that name.
+def npn_terminals(layout, cell):
+    text = layout.find_layer(63, 0)
+    if text is None:
+        return None
+    spots = {}
+    for shape in cell.each_shape(text):
+        if shape.is_text():
+            spots.setdefault(shape.text.string, []).append(pya.Point(shape.text.x, shape.text.y))
+
+    terminals = {}
+    for name, metal in (("C", 8), ("B", 8), ("E", 10)):
+        pin = layout.find_layer(metal, 2)
+        drawing = layout.find_layer(metal, 0)
+        if pin is None or drawing is None or len(spots.get(name, [])) != 1:
+            return None
+        spot = spots[name][0]
+        pins = [s.bbox() for s in cell.each_shape(pin) if s.is_box() and s.bbox().contains(spot)]
+        if len(pins) != 1:
+            return None
+        holders = [s for s in cell.each_shape(drawing) if pins[0].inside(s.bbox())]
+        if len(holders) != 1 or not holders[0].is_box():
+            return None
+        terminals[name] = [(metal, 0, holders[0].bbox())]
+    return terminals
+
+
 TERMINALS = {
+    "npn13G2": npn_terminals,
     "rppd": resistor_terminals,
     "rhigh": resistor_terminals,
     "rsil": resistor_terminals,

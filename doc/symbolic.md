@@ -42,6 +42,7 @@ Pitches and offsets come from the template's `tracks` statements. A point is wri
 |---|---|---|
 | rppd, rhigh, rsil | `1`, `2` | Metal1 contact heads; `1` is the head below the body in R0 |
 | cmim | `PLUS`, `MINUS` | TopMetal1 (top plate) and Metal5 (bottom plate) |
+| npn13G2 | `C`, `B`, `E` | Metal1 bars above (`C`) and below (`B`) the emitter, and its Metal2 plate (`E`), each the drawing shape under the PCell's pin. Any Nx (1 to 10). The substrate tie is not a terminal. |
 
 A resistor's bulk is the substrate and is not written. Other PCells need a terminal map in `klayout/devices.py` before they can be used.
 
