@@ -11,7 +11,7 @@ ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set; it must name the folder that holds $(KIT))
 endif
 
-.PHONY: all lupgen cells views check test signoff bench clean
+.PHONY: all lupgen cells cases views check test signoff bench clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -45,6 +45,22 @@ build/gds/$(1).gds: cells/$(1)/$(1).sym build/devices/$(1).json cells/template.s
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
+# ROUTER CASE
+CASE := build/cases/lup_route20
+
+cases: $(CASE).gds
+
+$(CASE).request.json: tests/cases/lupgen/route20.sym cells/template.sym $(LUPGEN)
+	@mkdir -p $(@D)
+	$(LUPGEN) request $< -o $@
+
+$(CASE).devices.json: $(CASE).request.json klayout/devices.py
+	klayout -zz -r klayout/devices.py -rd request=$< -rd gds_out=$(CASE).devices.gds -rd json_out=$@
+
+$(CASE).gds: tests/cases/lupgen/route20.sym $(CASE).devices.json cells/template.sym $(LUPGEN)
+	$(LUPGEN) build $< --devices $(CASE).devices.json --device-gds $(CASE).devices.gds \
+	  --gds $@ --lef $(CASE).lef
+
 # Copy the LEF views that make has just built into lef/, to be committed.
 views: cells
 	cp build/lef/*.lef lef/
@@ -52,7 +68,7 @@ views: cells
 # TESTS AND SIGN-OFF
 check: test signoff
 
-test: cells
+test: cells cases
 	ctest --test-dir build/lupgen --output-on-failure -j 2
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
