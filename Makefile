@@ -19,7 +19,9 @@ all: cells
 # GENERATOR
 lupgen: $(LUPGEN)
 
+# A build folder copied from another checkout holds a CMake cache that names that checkout.
 $(LUPGEN): lupgen/CMakeLists.txt $(wildcard lupgen/src/* lupgen/tests/*)
+	@grep -qsx 'CMAKE_CACHEFILE_DIR:INTERNAL=$(CURDIR)/build/lupgen' build/lupgen/CMakeCache.txt || rm -rf build/lupgen
 	cmake -S lupgen -B build/lupgen -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/lupgen -j $(JOBS)
 

@@ -80,6 +80,14 @@ TrackGrid track_grid(const Kit& kit, const Template& row, const Layout& layout) 
   return tracks;
 }
 
+bool firmly_joined(const Region& metal, const Rect& footprint, Length least) {
+  for (const auto& polygon : pieces_of(intersected(metal, region_of(footprint)))) {
+    const Rect common = extents_of(polygon);
+    if (width_of(common) >= least || height_of(common) >= least) return true;
+  }
+  return false;
+}
+
 // CLEARANCE
 void Clearance::Bins::add(const Item& item) {
   reach = std::max(reach, item.need);
@@ -151,6 +159,7 @@ Clearance::Clearance(const Kit& kit, const Layout& layout) : kit(kit) {
     const auto levels = space_levels(rules, conductor);
     plain[layer] = levels[0].space;
     plain_key[layer] = levels[0].key;
+    least[layer] = rules.length(width_key(conductor));
     for (const auto& [name, region] : by_net[layer]) {
       for (const auto& rect : rectangles_of(region)) metal[layer].add(Item{rect, name, plain[layer], levels[0].key});
       for (size_t l = 1; l < levels.size(); ++l) {
@@ -192,12 +201,14 @@ void Clearance::set_net(const std::string& name) {
     for (const auto& polygon : pieces_of(found->second)) {
       Region region;
       region.insert(polygon);
-      pieces[layer].push_back(Piece{extents_of(polygon), rectangles_of(region)});
+      pieces[layer].push_back(Piece{extents_of(polygon), region, rectangles_of(region)});
     }
   }
 }
 
-std::string Clearance::refusal(int layer, const Rect& footprint) const {
+std::string Clearance::refusal(int layer, const Rect& footprint) const { return refusal(layer, footprint, footprint); }
+
+std::string Clearance::refusal(int layer, const Rect& footprint, const Rect& near_own) const {
   const Rect& box = inside[layer];
   if (left(footprint) < left(box) || right(footprint) > right(box) || bottom(footprint) < bottom(box) ||
       top(footprint) > top(box)) {
@@ -213,22 +224,24 @@ std::string Clearance::refusal(int layer, const Rect& footprint) const {
   });
   if (!rule.empty()) return rule;
 
-  // Same-net metal that comes within the space must be joined, not merely passed.
+  // Same-net metal that comes within the space must be joined firmly, not merely passed.
   const Length space = plain[layer];
   for (const auto& piece : pieces[layer]) {
-    if (distance2(piece.extents, footprint) >= space * space) continue;
+    if (distance2(piece.extents, near_own) >= space * space) continue;
     bool near = false;
-    bool joined = false;
     for (const auto& rect : piece.rects) {
-      if (overlaps(rect, footprint)) joined = true;
-      if (distance2(rect, footprint) < space * space) near = true;
+      if (distance2(rect, near_own) < space * space) near = true;
     }
-    if (near && !joined) return plain_key[layer] + " to its own net";
+    if (near && !firmly_joined(piece.region, near_own, least[layer])) return plain_key[layer] + " to its own net";
   }
   return "";
 }
 
 bool Clearance::metal_free(int layer, const Rect& footprint) const { return refusal(layer, footprint).empty(); }
+
+bool Clearance::pad_free(int layer, const Rect& pad, const Rect& square) const {
+  return refusal(layer, pad, square).empty();
+}
 
 bool Clearance::cut_free(const Rect& cut) const {
   const Rect& box = inside[route_layers];

@@ -46,6 +46,10 @@ struct TrackGrid {
 
 TrackGrid track_grid(const Kit& kit, const Template& row, const Layout& layout);
 
+// A wire joins metal only where their overlap is at least `least` across in one direction;
+// a thinner overlap at a corner leaves a neck under the minimum width.
+bool firmly_joined(const Region& metal, const Rect& footprint, Length least);
+
 // What a new wire of one net must keep clear of on Metal1, Metal2 and Via1: every other net's
 // metal grown by its space (the wide space next to wide parts), the cell edges, keep-outs and
 // reserved bands, and same-net metal that it comes near without joining.
@@ -60,8 +64,13 @@ class Clearance {
   bool metal_free(int layer, const Rect& footprint) const;
   bool cut_free(const Rect& cut) const;
 
+  // A via pad is held to same-net metal by its vertex's square only: the wire that leaves the
+  // vertex covers the pad's end cap on the side that it runs to.
+  bool pad_free(int layer, const Rect& pad, const Rect& square) const;
+
   // for messages and tests: the rule that refuses a footprint, "" when it is free
   std::string refusal(int layer, const Rect& footprint) const;
+  std::string refusal(int layer, const Rect& footprint, const Rect& near_own) const;
 
  private:
   struct Item {
@@ -81,6 +90,7 @@ class Clearance {
   };
   struct Piece {
     Rect extents;
+    Region region;
     std::vector<Rect> rects;
   };
 
@@ -88,6 +98,7 @@ class Clearance {
   Bins metal[route_layers];
   Bins cuts;
   Length plain[route_layers] = {0, 0};
+  Length least[route_layers] = {0, 0};  // minimum width
   std::string plain_key[route_layers];
   Length cut_space = 0;
   Rect inside[route_layers + 1];  // allowed area by the edge margins; the last is Via1

@@ -224,19 +224,13 @@ std::vector<size_t> Router::vertices_on(const Terminal& terminal) const {
   std::vector<size_t> list;
   for (int layer = 0; layer < route_layers; ++layer) {
     if (terminal.metal[layer].empty()) continue;
-    const auto rects = rectangles_of(terminal.metal[layer]);
     const Rect box = extents_of(terminal.metal[layer]);
+    const Length least = kit.rules.length(width_key(route_conductor(layer)));
     for (size_t r = 0; r < grid.ys.size(); ++r) {
       for (size_t c = 0; c < grid.xs.size(); ++c) {
         const size_t v = grid.vertex(layer, r, c);
         const Rect square = grid.square(v);
-        if (!overlaps(square, box)) continue;
-        for (const auto& rect : rects) {
-          if (overlaps(rect, square)) {
-            list.push_back(v);
-            break;
-          }
-        }
+        if (overlaps(square, box) && firmly_joined(terminal.metal[layer], square, least)) list.push_back(v);
       }
     }
   }
@@ -290,8 +284,8 @@ bool Router::route_net(const std::string& net, Clearance& clearance,
       } else {
         const size_t r = grid.row_of(edge.a);
         const size_t c = grid.column_of(edge.a);
-        legal[e] = clearance.metal_free(0, grid.pad(0, r, c)) && clearance.metal_free(1, grid.pad(1, r, c)) &&
-                   clearance.cut_free(grid.cut_at(r, c));
+        legal[e] = clearance.pad_free(0, grid.pad(0, r, c), grid.square(edge.a)) &&
+                   clearance.pad_free(1, grid.pad(1, r, c), grid.square(edge.b)) && clearance.cut_free(grid.cut_at(r, c));
       }
     }
     std::vector<char> goal(boost::num_vertices(graph), 0);
