@@ -20,6 +20,7 @@ struct Item {
   Rect extents;
   Origin origin;
   bool lupgen = false;
+  bool strap = false;    // a template strap or rail
   std::string device;    // set for device shapes
   std::string terminal;  // set for device terminals
 };
@@ -97,6 +98,9 @@ class Checker {
 
   Origin origin_near(const Unit& unit, const Rect& rect) const;
   Origin first_origin(const Unit& unit) const;
+  Area neighbour_share(const Unit& unit) const;
+  bool holds_strap(const Unit& unit) const;
+  std::set<std::string> rails_joined_by_row() const;
 };
 
 // GRID
@@ -145,6 +149,7 @@ void Checker::collect() {
     item.extents = shape.rect;
     item.origin = shape.origin;
     item.lupgen = true;
+    item.strap = shape.kind == Kind::template_strap;
     items.push_back(item);
   }
 
@@ -346,12 +351,25 @@ void Checker::areas() {
     const std::string key = area_key(unit.conductor);
     if (key.empty()) continue;
     const Area least = rules.area(key);
-    if (unit.area < least) {
+    const Area share = neighbour_share(unit);
+    if (unit.area + share < least) {
+      const std::string beside =
+          share > 0 ? ", " + format_um2(unit.area + share) + " um2 with one site of its neighbour" : "";
       report(first_origin(unit), conductor_name(unit.conductor) + " piece of net " + unit.net + " at " +
-                                     describe(unit.extents) + " has area " + format_um2(unit.area) +
-                                     " um2, below " + key + " " + format_um2(least));
+                                     describe(unit.extents) + " has area " + format_um2(unit.area) + " um2" +
+                                     beside + ", below " + key + " " + format_um2(least));
     }
   }
+}
+
+// A template strap that crosses the whole cell merges with the same strap of the cell beside it in
+// every row, so it is judged with one site of that strap added.
+Area Checker::neighbour_share(const Unit& unit) const {
+  if (left(unit.extents) > 0 || right(unit.extents) < layout.width) return 0;
+  for (size_t i : unit.items) {
+    if (!items[i].strap) return 0;
+  }
+  return static_cast<Area>(height_of(unit.extents)) * row.site_width;
 }
 
 // CUTS
@@ -561,6 +579,19 @@ void Checker::connectivity() {
     landed.insert(static_cast<size_t>(above));
   }
 
+  // rail and strap of a cell too narrow for their rail vias
+  for (const auto& net : rails_joined_by_row()) {
+    long first = -1;
+    for (size_t u = 0; u < units.size(); ++u) {
+      if (units[u].net != net || !holds_strap(units[u])) continue;
+      if (first < 0) {
+        first = static_cast<long>(u);
+      } else {
+        parent[root(u)] = root(static_cast<size_t>(first));
+      }
+    }
+  }
+
   std::map<std::string, std::map<size_t, std::vector<size_t>>> nets;
   for (size_t u = 0; u < units.size(); ++u) {
     if (!units[u].own) nets[units[u].net][root(u)].push_back(u);
@@ -597,6 +628,24 @@ void Checker::connectivity() {
                               " or cut of its net drawn by the cell");
     }
   }
+}
+
+bool Checker::holds_strap(const Unit& unit) const {
+  for (size_t i : unit.items) {
+    if (items[i].strap) return true;
+  }
+  return false;
+}
+
+// Nets of a railvia statement that placed no via here. Their rail and strap are joined by the wider
+// cells of the row, so they may stay apart in this cell.
+std::set<std::string> Checker::rails_joined_by_row() const {
+  std::set<std::string> nets;
+  for (const auto& rail : row.railvias) nets.insert(rail.net);
+  for (const auto& shape : layout.shapes) {
+    if (shape.kind == Kind::cut && shape.from_template) nets.erase(shape.net);
+  }
+  return nets;
 }
 
 }  // namespace

@@ -1,0 +1,3 @@
+cell t_fill_1
+width 1
+end

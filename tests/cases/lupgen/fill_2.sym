@@ -1,0 +1,3 @@
+cell t_fill_2
+width 2
+end

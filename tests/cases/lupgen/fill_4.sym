@@ -1,0 +1,3 @@
+cell t_fill_4
+width 4
+end

@@ -88,9 +88,11 @@ lupgen refuses a layout that breaks any of these, and names the rule key of the 
 - every coordinate on the grid (`grid`);
 - every wire and pad at least the layer's minimum width (`M1_a`, `Mn_a`, `TM1_a`);
 - shapes on one metal layer at least the layer's space apart, between nets and between separate pieces of one net, device shapes included; the wide-metal space (`M1_e`, `M1_f`, `Mn_e`, `Mn_f`) applies where either shape is wider than its threshold over a parallel run longer than the rule's run length (`M1_b`, `Mn_b`, `TM1_b` otherwise);
-- every merged piece of metal at least the minimum area (`M1_d`, `Mn_d`);
+- every merged piece of metal at least the minimum area (`M1_d`, `Mn_d`), where a template strap that spans the cell counts one more site of itself, the least that a neighbour adds in a row;
 - via cuts at their fixed size and spacing (`V1_a`, `V1_b`, `V1_b1`, `Vn_a`, `Vn_b`, `Vn_b1`, `TV1_a`, `TV1_b`);
 - every shape other than a template strap or rail at least half the layer's space from each cell edge, rounded up to the grid and taken from the wide rule for wide shapes, so that cells abut in any flip (nSD has no space rule in the kit's JSON and is not checked);
 - ring contacts no farther apart than the tap pitch and no closer than `Cnt_a` + `Cnt_b`, with `Cnt_c` of Activ and `M1_c` of Metal1 beside them;
 - nothing in a reserved band or a keep-out;
 - every net in one connected piece, device terminals included, and no two nets touching.
+
+The rail and the strap of a `railvia` net may stay apart in a cell too narrow for any of its rail vias (under four sites with the row template), because the wider cells of the row join them.
