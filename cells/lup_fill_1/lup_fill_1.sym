@@ -1,0 +1,3 @@
+cell lup_fill_1
+width 1
+end

@@ -1,0 +1,3 @@
+cell lup_fill_2
+width 2
+end

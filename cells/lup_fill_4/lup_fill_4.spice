@@ -1,0 +1,3 @@
+* filler of 4 sites, rails and straps only
+.subckt lup_fill_4 VCC VSS VEE VCS VCAS VBB VR
+.ends lup_fill_4

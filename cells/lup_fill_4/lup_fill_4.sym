@@ -1,0 +1,3 @@
+cell lup_fill_4
+width 4
+end

@@ -1,0 +1,3 @@
+* filler of 8 sites, rails and straps only
+.subckt lup_fill_8 VCC VSS VEE VCS VCAS VBB VR
+.ends lup_fill_8

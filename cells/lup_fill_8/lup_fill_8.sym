@@ -1,0 +1,3 @@
+cell lup_fill_8
+width 8
+end

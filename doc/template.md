@@ -28,7 +28,7 @@ The height follows from the HBT column. An npn13G2 with its substrate-tie ring i
 
 Every strap runs across the whole cell and is a LEF pin with SHAPE ABUTMENT. The edge straps are shared with the flipped row beside, as the rails are. The placer leaves gaps between cells, so the rows are filled with lup_fill cells of 1, 2, 4 and 8 sites, which carry every rail and strap and nothing else, and lup_bias_vcs is placed at fixed sites. A gap then never opens VEE or a bias net. VSS is the substrate and is joined to VEE only outside the cells, so VEE and the bias nets never use the Metal1 rails.
 
-In every cell the VCC rail is joined to the VCC strap by a Via1 and Via2 stack on every fourth Metal2 track, starting at track 2. The Metal2 pad of each stack is 0.29 um wide and 0.50 um tall (the minimum area) and reaches down from 0.105 um under the top edge, so three of every four Metal2 tracks can still cross the rail. The rail only distributes VCC locally. A cell whose VCC current exceeds what its stacks carry (0.4 mA per stack) draws it from the Metal3 strap through its own vias.
+In every cell of four sites or more, the VCC rail is joined to the VCC strap by a Via1 and Via2 stack on every fourth Metal2 track, starting at track 2, wherever the stack keeps the side margins. The Metal2 pad of each stack is 0.29 um wide and 0.50 um tall (the minimum area) and reaches down from 0.105 um under the top edge, so three of every four Metal2 tracks can still cross the rail. The rail only distributes VCC locally. A cell whose VCC current exceeds what its stacks carry (0.4 mA per stack) draws it from the Metal3 strap through its own vias.
 
 The rail is 0.62 um wide so that a Via1 with its enclosure fits inside the cell's half of the rail and stays 0.11 um from the edge, half the Via1 space. The cuts of two flipped rows then never come closer than the rule allows, wherever each cell puts them.
 
@@ -60,6 +60,22 @@ The VR strap is 1.0 um wide, centred on track 5, so it keeps the wide-metal spac
 - No NWell reaches a cell edge. Only lup_cml2cmos may draw NWell into a fixed band at its edge.
 - pSD stays at least 0.16 um inside every cell edge, half of pSD.b (0.31 um) rounded up to the grid.
 - Every other shape keeps half its layer's space from each edge, rounded up to the 0.005 um grid, with the wide-metal space for wide shapes. Only the template straps and rails cross the edge. lupgen enforces this, so any two cells abut in any flip.
+
+## Fillers
+
+The fillers lup_fill_1, lup_fill_2, lup_fill_4 and lup_fill_8 are 1, 2, 4 and 8 sites wide. Each holds the two Metal1 rails, the six Metal3 straps, their pins and labels, and the rail vias that fit, and nothing else: no device, well, implant or tap. Their ports are the template's nets in the order VCC VSS VEE VCS VCAS VBB VR.
+
+| cell | width | VCC rail via stacks |
+|---|---|---|
+| lup_fill_1 | 0.48 um | none |
+| lup_fill_2 | 0.96 um | none |
+| lup_fill_4 | 1.92 um | 1 (track 2) |
+| lup_fill_8 | 3.84 um | 2 (tracks 2 and 6) |
+
+Two things hold only because a filler is never placed alone:
+
+- In lup_fill_1 and lup_fill_2 the VCC rail and the VCC strap are not joined inside the cell. The wider cells of the row join them, so lupgen accepts the two pieces for a `railvia` net that got no via, and signoff's LVS takes VCC as joined by the level above.
+- In lup_fill_1 each 0.20 um strap (VCS, VBB, VCAS) holds 0.096 um2 of Metal3, under M3.d (0.144 um2). Beside any other cell it holds at least 0.192 um2, so lupgen judges a strap that spans the cell with one more site of itself.
 
 ## Tap policy
 
