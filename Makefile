@@ -32,13 +32,16 @@ build/lef/lup_site.lef: cells/template.sym $(LUPGEN)
 	@mkdir -p $(@D)
 	$(LUPGEN) site -o $@
 
+# The kit's PyCell library writes and deletes one fixed file in the temporary folder as it loads,
+# so parallel device steps each get a folder of their own.
 define cell_rules
 build/devices/$(1).request.json: cells/$(1)/$(1).sym cells/template.sym $(LUPGEN)
 	@mkdir -p $$(@D)
 	$(LUPGEN) request $$< -o $$@
 
 build/devices/$(1).json: build/devices/$(1).request.json klayout/devices.py
-	klayout -zz -r klayout/devices.py -rd request=$$< -rd gds_out=build/devices/$(1).gds -rd json_out=$$@
+	@mkdir -p build/tmp/$(1)
+	TMPDIR=$(CURDIR)/build/tmp/$(1) klayout -zz -r klayout/devices.py -rd request=$$< -rd gds_out=build/devices/$(1).gds -rd json_out=$$@
 
 build/gds/$(1).gds: cells/$(1)/$(1).sym build/devices/$(1).json cells/template.sym $(LUPGEN)
 	@mkdir -p build/gds build/lef build/access
@@ -57,7 +60,8 @@ $(CASE).request.json: tests/cases/lupgen/route20.sym cells/template.sym $(LUPGEN
 	$(LUPGEN) request $< -o $@
 
 $(CASE).devices.json: $(CASE).request.json klayout/devices.py
-	klayout -zz -r klayout/devices.py -rd request=$< -rd gds_out=$(CASE).devices.gds -rd json_out=$@
+	@mkdir -p build/tmp/cases
+	TMPDIR=$(CURDIR)/build/tmp/cases klayout -zz -r klayout/devices.py -rd request=$< -rd gds_out=$(CASE).devices.gds -rd json_out=$@
 
 $(CASE).gds: tests/cases/lupgen/route20.sym $(CASE).devices.json cells/template.sym $(LUPGEN)
 	$(LUPGEN) build $< --devices $(CASE).devices.json --device-gds $(CASE).devices.gds \

@@ -93,32 +93,30 @@ MACRO lup_term100
   OBS
     LAYER Metal1 ;
       RECT 2 0.31 3 1.78 ;
-      RECT 0.43 1.78 8.91 2.04 ;
+      RECT 0.43 1.78 9.11 2.04 ;
       RECT 1.46 2.77 6.42 3.07 ;
-      RECT 7.295 3.465 7.585 3.58 ;
-      RECT 7.295 3.58 7.88 3.675 ;
-      RECT 7.42 3.675 7.88 3.84 ;
+      RECT 7.815 3.465 8.545 3.58 ;
+      RECT 7.62 3.58 8.545 3.675 ;
+      RECT 7.62 3.675 8.08 3.84 ;
       RECT 1.46 4 6.42 4.305 ;
       RECT 1.46 4.305 8.065 4.515 ;
       RECT 1.46 4.515 6.42 4.96 ;
       RECT 1.46 5.89 6.42 6.19 ;
-      RECT 7.42 7.14 7.88 7.245 ;
-      RECT 7.42 7.245 8.065 7.4 ;
-      RECT 7.775 7.4 8.065 7.455 ;
-      RECT 7.295 7.665 8.065 7.875 ;
+      RECT 7.62 7.14 8.08 7.245 ;
+      RECT 7.295 7.245 8.08 7.4 ;
+      RECT 7.295 7.4 8.025 7.455 ;
       RECT 0.43 2.04 0.69 8.15 ;
-      RECT 8.65 2.04 8.91 8.15 ;
-      RECT 0.43 8.15 8.91 8.41 ;
+      RECT 8.85 2.04 9.11 8.15 ;
+      RECT 0.43 8.15 9.11 8.41 ;
     LAYER Metal2 ;
       RECT 7.82 4.26 8.02 4.31 ;
+      RECT 8.3 3.42 8.5 4.31 ;
       RECT 13.58 4.265 13.78 4.31 ;
       RECT 7.82 4.31 13.78 4.51 ;
       RECT 13.58 4.51 13.78 4.555 ;
-      RECT 7.34 3.42 7.54 4.56 ;
       RECT 7.82 4.51 8.02 4.56 ;
-      RECT 8.68 6.57 8.88 7.29 ;
-      RECT 7.34 7.62 7.54 7.67 ;
-      RECT 7.82 7.2 8.02 7.92 ;
+      RECT 8.88 6.57 9.08 7.29 ;
+      RECT 7.34 7.2 7.54 7.67 ;
       RECT 7.295 7.67 7.585 8.17 ;
       RECT 1.055 9.475 1.345 9.975 ;
       RECT 2.975 9.475 3.265 9.975 ;
@@ -130,10 +128,10 @@ MACRO lup_term100
       RECT 14.495 9.475 14.785 9.975 ;
     LAYER Metal3 ;
       RECT 13.32 4.31 14.04 4.51 ;
-      RECT 8.42 6.83 9.14 7.03 ;
+      RECT 8.62 6.83 9.34 7.03 ;
     LAYER Metal4 ;
       RECT 13.58 4.05 13.78 4.77 ;
-      RECT 8.68 6.57 8.88 7.29 ;
+      RECT 8.88 6.57 9.08 7.29 ;
     LAYER Metal5 ;
       RECT 13.37 4.1 13.99 4.72 ;
       RECT 0.4 0.6 12.7 9.5 ;

@@ -5,7 +5,7 @@ width 32
 # RA above RB; their CT heads face each other across one Metal1 block
 device RB rppd at 1.44,3.20 R0 w=5u l=0.67u pins 1=A_N 2=CT
 device RA rppd at 1.44,5.09 R0 w=5u l=0.67u pins 1=CT 2=A
-device RH rhigh at 7.20,3.99 R0 w=0.5u l=3u pins 1=CT 2=VBB
+device RH rhigh at 7.60,3.99 R0 w=0.5u l=3u pins 1=CT 2=VBB
 
 # DECOUPLING
 # bottom plate on VSS, so its substrate capacitance is harmless
@@ -22,7 +22,7 @@ strap CT TopMetal1 1.64 11.00,r10 13.68,r10
 
 # VBB AND VSS STACKS
 via VBB Metal2 Metal3 c15,r18 extend up
-via VSS Metal1 Metal5 8.58,r16
+via VSS Metal1 Metal5 8.98,r16
 
 # LIGHT NETS
 # RH carries microamps, so its heads are left to the router

@@ -206,9 +206,7 @@ void Clearance::set_net(const std::string& name) {
   }
 }
 
-std::string Clearance::refusal(int layer, const Rect& footprint) const { return refusal(layer, footprint, footprint); }
-
-std::string Clearance::refusal(int layer, const Rect& footprint, const Rect& near_own) const {
+std::string Clearance::refusal(int layer, const Rect& footprint, bool own_net) const {
   const Rect& box = inside[layer];
   if (left(footprint) < left(box) || right(footprint) > right(box) || bottom(footprint) < bottom(box) ||
       top(footprint) > top(box)) {
@@ -222,26 +220,24 @@ std::string Clearance::refusal(int layer, const Rect& footprint, const Rect& nea
     if (hit) rule = item.rule;
     return !hit;
   });
-  if (!rule.empty()) return rule;
+  if (!rule.empty() || !own_net) return rule;
 
   // Same-net metal that comes within the space must be joined firmly, not merely passed.
   const Length space = plain[layer];
   for (const auto& piece : pieces[layer]) {
-    if (distance2(piece.extents, near_own) >= space * space) continue;
+    if (distance2(piece.extents, footprint) >= space * space) continue;
     bool near = false;
     for (const auto& rect : piece.rects) {
-      if (distance2(rect, near_own) < space * space) near = true;
+      if (distance2(rect, footprint) < space * space) near = true;
     }
-    if (near && !firmly_joined(piece.region, near_own, least[layer])) return plain_key[layer] + " to its own net";
+    if (near && !firmly_joined(piece.region, footprint, least[layer])) return plain_key[layer] + " to its own net";
   }
   return "";
 }
 
 bool Clearance::metal_free(int layer, const Rect& footprint) const { return refusal(layer, footprint).empty(); }
 
-bool Clearance::pad_free(int layer, const Rect& pad, const Rect& square) const {
-  return refusal(layer, pad, square).empty();
-}
+bool Clearance::pad_free(int layer, const Rect& pad) const { return refusal(layer, pad, false).empty(); }
 
 bool Clearance::cut_free(const Rect& cut) const {
   const Rect& box = inside[route_layers];

@@ -64,13 +64,12 @@ class Clearance {
   bool metal_free(int layer, const Rect& footprint) const;
   bool cut_free(const Rect& cut) const;
 
-  // A via pad is held to same-net metal by its vertex's square only: the wire that leaves the
-  // vertex covers the pad's end cap on the side that it runs to.
-  bool pad_free(int layer, const Rect& pad, const Rect& square) const;
+  // A via pad is not held to its own net: every vertex square of a path lies in one of its wires,
+  // which are, or in a terminal that it joins. Only the pad's end caps escape.
+  bool pad_free(int layer, const Rect& pad) const;
 
   // for messages and tests: the rule that refuses a footprint, "" when it is free
-  std::string refusal(int layer, const Rect& footprint) const;
-  std::string refusal(int layer, const Rect& footprint, const Rect& near_own) const;
+  std::string refusal(int layer, const Rect& footprint, bool own_net = true) const;
 
  private:
   struct Item {

@@ -284,8 +284,8 @@ bool Router::route_net(const std::string& net, Clearance& clearance,
       } else {
         const size_t r = grid.row_of(edge.a);
         const size_t c = grid.column_of(edge.a);
-        legal[e] = clearance.pad_free(0, grid.pad(0, r, c), grid.square(edge.a)) &&
-                   clearance.pad_free(1, grid.pad(1, r, c), grid.square(edge.b)) && clearance.cut_free(grid.cut_at(r, c));
+        legal[e] = clearance.pad_free(0, grid.pad(0, r, c)) && clearance.pad_free(1, grid.pad(1, r, c)) &&
+                   clearance.cut_free(grid.cut_at(r, c));
       }
     }
     std::vector<char> goal(boost::num_vertices(graph), 0);

@@ -1,6 +1,7 @@
 #include <boost/test/unit_test.hpp>
 
 #include <algorithm>
+#include <set>
 #include <tuple>
 
 #include "router.hpp"
@@ -141,6 +142,27 @@ BOOST_AUTO_TEST_CASE(boxed_terminal_names_net_and_terminals) {
   BOOST_TEST(outcome.text.find(case_path("route_boxed.sym") + ":9: net A: no route joins") == 0, outcome.text);
   BOOST_TEST(outcome.text.find("Metal1 at (5.8,2.63)-(6.6,2.83)") != std::string::npos, outcome.text);
   BOOST_TEST(outcome.text.find("Metal1 at (2.8,2.63)-(3.4,2.83)") != std::string::npos, outcome.text);
+}
+
+// the rows of A's Metal1 wires over B
+std::set<Length> detour_rows(const Layout& layout) {
+  std::set<Length> rows;
+  for (const auto& shape : layout.shapes) {
+    if (shape.net == "A" && shape.layer == "Metal1.drawing" && left(shape.rect) >= 2400 &&
+        right(shape.rect) <= 5000) {
+      rows.insert((bottom(shape.rect) + top(shape.rect)) / 2);
+    }
+  }
+  return rows;
+}
+
+BOOST_AUTO_TEST_CASE(takes_the_shorter_detour_either_way) {
+  const Outcome up = build_case(small_kit(), "route_detour_up.sym");
+  const Outcome down = build_case(small_kit(), "route_detour_down.sym");
+  BOOST_TEST_REQUIRE(up.passed, up.text);
+  BOOST_TEST_REQUIRE(down.passed, down.text);
+  BOOST_TEST(detour_rows(up.layout) == std::set<Length>{2730});    // row 6
+  BOOST_TEST(detour_rows(down.layout) == std::set<Length>{1890});  // row 4
 }
 
 BOOST_AUTO_TEST_CASE(statement_order_does_not_matter) {

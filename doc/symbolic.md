@@ -32,6 +32,7 @@ Pitches and offsets come from the template's `tracks` statements. A point is wri
 | `ring NET around DEV [DEV ...]` | a substrate tap ring by the template's tap policy |
 | `pin NET LAYER P1 P2 [input\|output\|inout]` | a pin rectangle with its label |
 | `keepout LAYER P1 P2` | a region lupgen must leave empty on LAYER |
+| `route NET [NET ...]` | nets that lupgen joins with wires on the Metal1 and Metal2 tracks |
 | `end` | ends the cell |
 
 ### device
@@ -67,6 +68,34 @@ A rectangle on LAYER with the pin purpose and a label at its centre. On Metal2 t
 ### keepout
 
 Nothing that lupgen draws may overlap the region on LAYER, template straps and devices included, and the LEF covers it with an obstruction.
+
+### route
+
+Each named net has its separate pieces joined by lupgen's maze router: device terminals, straps, via pads and pins, each piece taken together with everything that its own cuts join to it. A net must be drawn by some other statement, and may be named once. Light nets are routed, and nets that carry the tail current stay explicit straps, sized by hand for their current (Cell template, Current density).
+
+The router works on the template's tracks, Metal1 horizontal at y = 0.21 + 0.42 m and Metal2 vertical at x = 0.24 + 0.48 n, with a Via1 possible at every crossing.
+
+| item | size | from |
+|---|---|---|
+| Metal1 wire | 0.21 um wide | `V1_a` + 2 `V1_c`, over `M1_a` |
+| Metal2 wire | 0.20 um wide | `Mn_a` |
+| Metal1 pad at a Via1 | 0.29 um along the track | `V1_a` + 2 `V1_c1` |
+| Metal2 pad at a Via1 | 0.30 um along the track | a one-pitch jog between two vias meets `Mn_d` (0.144 um2) |
+| cost of a step | 0.48 um on Metal1, 0.42 um on Metal2, 0.90 um for a via | the pitches |
+
+A wire, pad or cut is legal where it keeps these distances, all Euclidean and edge to edge.
+
+- Metal of every other net, device metal outside its terminals included: the plain space (`M1_b`, `Mn_b`), and the wide space (`M1_e`, `M1_f`, `Mn_e`, `Mn_f`) from parts wider than the rule's width. The run length of the wide rules is ignored, so a short wire beside a wide shape is kept as far off as a long one. For that reason the Metal1 tracks next to the rails (rows 1 and 22) are unusable, as are rows 0 and 23 under them.
+- Keep-outs and reserved bands on Metal1 and Metal2: no overlap.
+- The cell edges: half the plain space, as for every other shape.
+- Every Via1 cut of the cell: `V1_b`.
+- Metal of its own net: overlap, or the plain space. An overlap joins only where it is at least the layer's minimum width across in one direction, because a thinner one at a corner leaves a neck. Via pads are not held to their own net. Every vertex square of a path lies in one of the path's wires, which are, or in a terminal that the path joins, so only a pad's end cap (0.04 um on Metal1, 0.05 um on Metal2, past the square) can come nearer to its own net than the space. Our checks below do not see that case, and the kit's DRC does.
+
+A terminal is entered at the track vertices whose wire square overlaps its metal by that minimum width. A terminal that no such vertex reaches is an error. From the first terminal (lowest x, then y), Boost.Graph's A* search finds the cheapest path from everything already joined to the nearest terminal not yet joined, until the net is whole. Its heuristic is the Manhattan distance to the nearest box of goal vertices, which no path undercuts.
+
+Nets are routed in name order, so the order of the statements does not matter. Ties between paths of equal cost go to the path that the search reaches first, in a graph built in a fixed order (row, column, Metal1 before Metal2). The same file therefore always gives the same wires. A net that cannot be joined moves to the head of the order, and every net is routed again. A net that fails at the head, or after as many rounds as there are routed nets, is an error that names the net and the terminals that it could not join, and lupgen writes nothing.
+
+The wires are drawn with the cell's shapes, merged per layer in the GDS and covered by the LEF's obstructions, and the checks below hold them to the same rules as every other shape.
 
 ## Template statements
 
