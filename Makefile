@@ -81,8 +81,8 @@ test: cells cases
 signoff: cells
 	signoff run signoff/lupeck.toml
 
-bench: cells
-	$(PYTHON) tests/bench.py $(CELLS)
+bench: cells cases
+	$(PYTHON) tests/bench.py $(CELLS) --case lup_route20 tests/cases/lupgen/route20.sym $(CASE)
 
 clean:
 	rm -rf build

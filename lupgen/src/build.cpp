@@ -3,6 +3,7 @@
 #include <unistd.h>
 
 #include <boost/json.hpp>
+#include <chrono>
 #include <cerrno>
 #include <cstdio>
 #include <cstring>
@@ -55,10 +56,19 @@ std::string request_json(const Cell& cell) {
   return boost::json::serialize(request) + "\n";
 }
 
-Layout build_layout(const Kit& kit, const Template& row, const Cell& cell, const DeviceSet& devices) {
+Layout build_layout(const Kit& kit, const Template& row, const Cell& cell, const DeviceSet& devices,
+                    StepTimes* times) {
+  using Clock = std::chrono::steady_clock;
+  auto seconds = [](Clock::time_point from) { return std::chrono::duration<double>(Clock::now() - from).count(); };
+  auto start = Clock::now();
   Layout layout = expand(kit, row, cell, devices);
+  if (times) times->expand = seconds(start);
+  start = Clock::now();
   route_nets(kit, row, cell, layout);
+  if (times) times->route = seconds(start);
+  start = Clock::now();
   check_layout(kit, row, cell, layout);
+  if (times) times->check = seconds(start);
   return layout;
 }
 

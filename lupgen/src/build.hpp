@@ -26,7 +26,15 @@ class OutputSet {
 };
 
 std::string request_json(const Cell& cell);
-Layout build_layout(const Kit& kit, const Template& row, const Cell& cell, const DeviceSet& devices);
+// Seconds spent in each step of build_layout, for the benchmark.
+struct StepTimes {
+  double expand = 0;
+  double route = 0;
+  double check = 0;
+};
+
+Layout build_layout(const Kit& kit, const Template& row, const Cell& cell, const DeviceSet& devices,
+                    StepTimes* times = nullptr);
 std::string shapes_text(const std::vector<GdsRect>& rects);
 
 }  // namespace lupgen

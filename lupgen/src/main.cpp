@@ -12,7 +12,7 @@ namespace {
 const char* const usage =
     "usage: lupgen request CELL.sym -o REQUEST.json\n"
     "       lupgen build CELL.sym --devices DEV.json --device-gds DEV.gds --gds OUT.gds --lef OUT.lef"
-    " [--shapes OUT.txt] [--access OUT.txt]\n"
+    " [--shapes OUT.txt] [--access OUT.txt] [--times]\n"
     "       lupgen site -o SITE.lef\n";
 
 std::string required(const po::variables_map& values, const std::string& name, const std::string& command) {
@@ -33,6 +33,7 @@ int run(int argc, char** argv) {
       ("lef", po::value<std::string>(), "cell LEF to write")
       ("shapes", po::value<std::string>(), "text dump of the cell's own rectangles")
       ("access", po::value<std::string>(), "pin-access report")
+      ("times", "print the seconds of the expand, route and check steps")
       ("pdk-root", po::value<std::string>(), "kit root (default $PDK_ROOT)")
       ("kit", po::value<std::string>()->default_value("ihp-sg13g2"), "kit folder under the root")
       ("template", po::value<std::string>()->default_value("cells/template.sym"), "row template");
@@ -83,7 +84,12 @@ int run(int argc, char** argv) {
       const std::string lef_path = required(values, "lef", command);
       const DeviceSet devices = load_devices(devices_path);
       const GdsStructures structures = read_gds_structures(device_gds);
-      const Layout layout = build_layout(kit, row, cell, devices);
+      StepTimes times;
+      const Layout layout = build_layout(kit, row, cell, devices, &times);
+      if (values.count("times")) {
+        std::cout << "expand_s = " << times.expand << "\nroute_s = " << times.route << "\ncheck_s = " << times.check
+                  << "\n";
+      }
       const auto rects = boundary_rects(layout);
       outputs.add(gds_path, gds_library(layout, structures, rects));
       outputs.add(lef_path, lef_macro(layout, row, kit));

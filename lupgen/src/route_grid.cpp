@@ -44,20 +44,17 @@ TrackGrid track_grid(const Kit& kit, const Template& row, const Layout& layout) 
   const Length grid = kit.grid();
   TrackGrid tracks;
   const Origin origin = row.at(0);
-  for (long long n = 0;; ++n) {
-    const Length x = row.track("Metal2", n, origin);
-    if (x >= layout.width) break;
-    if (x <= 0) continue;
-    if (tracks.xs.empty()) tracks.first_column = n;
-    tracks.xs.push_back(x);
-  }
-  for (long long n = 0;; ++n) {
-    const Length y = row.track("Metal1", n, origin);
-    if (y >= layout.height) break;
-    if (y <= 0) continue;
-    if (tracks.ys.empty()) tracks.first_row = n;
-    tracks.ys.push_back(y);
-  }
+  auto fill = [&](const std::string& layer, Length end, std::vector<Length>& list, long long& first) {
+    for (long long n = 0;; ++n) {
+      const Length at = row.track(layer, n, origin);
+      if (at >= end) break;
+      if (at <= 0) continue;
+      if (list.empty()) first = n;
+      list.push_back(at);
+    }
+  };
+  fill("Metal2", layout.width, tracks.xs, tracks.first_column);
+  fill("Metal1", layout.height, tracks.ys, tracks.first_row);
 
   // The wire is as wide as the Via1 pad across the track, so a via adds only its end caps.
   // The Metal2 pad is long enough that a one-pitch jog between two vias meets the area rule.

@@ -1,6 +1,6 @@
 # lupeck
 
-lupeck is a SiGe ECL cell kit for IHP SG13G2. Its cells are meant for the timing front-ends of clocking blocks (dividers, phase detectors, DCOs and TDCs), read out through sg13g2_stdcell logic. The central gate is the active-pull-down ECL gate of the Electronics Letter "New ECL gate in BiFET process" (Oklobdzija, 1993), re-sized for the kit's npn13G2. Every layout is generated from a symbolic cell by lupgen, our C++ generator, with the kit's PCells for the devices.
+lupeck is a SiGe ECL cell kit for IHP SG13G2. Its cells are meant for the timing front-ends of clocking blocks (dividers, phase detectors, DCOs and TDCs), read out through sg13g2_stdcell logic. The central gate is the active-pull-down ECL gate of the Electronics Letter "New ECL gate in BiFET process" (Oklobdzija, 1993), re-sized for the kit's npn13G2. Every layout is generated from a symbolic cell by lupgen, our C++ generator, with the kit's PCells for the devices. lupgen routes a cell's light nets itself, on the template's Metal1 and Metal2 tracks, and counts where the block router can reach each signal pin.
 
 ## Build and test
 
@@ -9,7 +9,7 @@ On a fresh machine two commands do all of the set-up and the whole check:
     make          # builds lupgen, then every cell's GDS and LEF under build/
     make check    # lupgen's unit tests, our own tests, then signoff run signoff/lupeck.toml
 
-Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with klayout, ngspice, magic, netgen and signoff on the PATH. lupgen needs CMake, g++ and Boost (Polygon, JSON, Program_options, Test) from Debian's packages; `.ci/run` installs them. Every package that the plan names is served here, so nothing stands in for one. Our own tests use Python's unittest and need a Python with the klayout module (`PYTHON_EXE`, or `python3`). `make views` copies the LEF views that were just built into `lef/`, where they are committed. `make bench` times lupgen against the KLayout device step for every cell.
+Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with klayout, ngspice, magic, netgen and signoff on the PATH. lupgen needs CMake, g++ and Boost (Polygon, Graph, JSON, Program_options, Test) from Debian's packages; `.ci/run` installs them. Every package that the plan names is served here, so nothing stands in for one. Our own tests use Python's unittest and need a Python with the klayout module (`PYTHON_EXE`, or `python3`). `make views` copies the LEF views that were just built into `lef/`, where they are committed. `make bench` times lupgen and its router against the KLayout device step for every cell and for the 20-net router case lup_route20, which `make cases` builds from `tests/cases/lupgen/route20.sym`.
 
 | folder | contents |
 |---|---|
@@ -20,7 +20,7 @@ Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with klayout, ng
 | `lef/` | committed LEF views, made by lupgen |
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `study/` | short simulations and counts behind the plan's numbers; `study/apd/` holds the APD study's candidates and the scripts that make its tables |
-| `tests/` | our own tests; their inputs in `tests/cases/` |
+| `tests/` | our own tests; their inputs in `tests/cases/`, and in `tests/faults/` the planted bugs that signoff applies to a copy |
 | `doc/` | the template, the symbolic format, pin access, the design review and the APD study |
 
 ## Sign-off
