@@ -45,7 +45,7 @@ class Checker {
   void run() {
     grid_check();
     widths();
-    collect();
+    if (!cut_counts() || !collect()) throw Error(errors);
     spacing();
     areas();
     cuts();
@@ -86,7 +86,10 @@ class Checker {
 
   void grid_check();
   void widths();
-  void collect();
+  bool cut_counts();
+  bool piece_counts(const std::map<std::pair<int, std::string>, std::vector<Polygon>>& pieces);
+  Length fitting(Length span, Length size, Length space) const { return (span + space) / (size + space); }
+  bool collect();
   void spacing();
   void wide_spacing(const Unit& a, const Unit& b, const SpaceLevel& level, Length plain);
   void areas();
@@ -133,8 +136,58 @@ void Checker::widths() {
   }
 }
 
+// SHAPE COUNTS
+// A layer that holds more cuts or pieces than can stand legally side by side in the cell breaks a
+// rule somewhere, so it is refused before the pairwise checks, whose work grows with the count.
+bool Checker::cut_counts() {
+  std::map<std::string, long long> count;
+  std::map<std::string, Origin> first;
+  for (const auto& shape : layout.shapes) {
+    if (shape.kind != Kind::cut) continue;
+    if (!count[shape.layer]++) first[shape.layer] = shape.origin;
+  }
+  bool fine = true;
+  for (const auto& [layer, n] : count) {
+    const int k = cut_index(layer.substr(0, layer.find('.')));
+    if (k < 0) continue;
+    const CutRule rule = cut_rule(k);
+    const Length size = rules.length(rule.size_key);
+    const Length space = rules.length(rule.space_key);
+    const long long most = fitting(layout.width, size, space) * fitting(layout.height, size, space);
+    if (n > most) {
+      report(first[layer], std::to_string(n) + " " + cut_name(k) + " cuts are more than the " + std::to_string(most) +
+                               " that fit in the cell at " + rule_text(rule.size_key, size) + " and " +
+                               rule_text(rule.space_key, space));
+      fine = false;
+    }
+  }
+  return fine;
+}
+
+bool Checker::piece_counts(const std::map<std::pair<int, std::string>, std::vector<Polygon>>& pieces) {
+  std::map<int, long long> count;
+  for (const auto& [slot, list] : pieces) {
+    if (is_metal(slot.first) && slot.second.rfind("device ", 0) != 0) count[slot.first] += list.size();
+  }
+  bool fine = true;
+  for (const auto& [conductor, n] : count) {
+    const Length least = rules.length(width_key(conductor));
+    const auto levels = space_levels(rules, conductor);
+    const long long most =
+        fitting(layout.width, least, levels[0].space) * fitting(layout.height, least, levels[0].space);
+    if (n > most) {
+      report(cell.at(cell.name_line), std::to_string(n) + " pieces of " + conductor_name(conductor) +
+                                          " are more than the " + std::to_string(most) +
+                                          " that fit in the cell at " + rule_text(width_key(conductor), least) +
+                                          " and " + rule_text(levels[0].key, levels[0].space));
+      fine = false;
+    }
+  }
+  return fine;
+}
+
 // METAL BY NET AND PIECE
-void Checker::collect() {
+bool Checker::collect() {
   std::map<LayerKey, int> conductor_of;
   for (int c = 0; c < conductor_count; ++c) conductor_of[kit.layers.get(conductor_name(c) + ".drawing")] = c;
 
@@ -188,10 +241,16 @@ void Checker::collect() {
 
   std::map<std::pair<int, std::string>, std::vector<size_t>> groups;
   for (size_t i = 0; i < items.size(); ++i) groups[{items[i].conductor, items[i].net}].push_back(i);
+  std::map<std::pair<int, std::string>, std::vector<Polygon>> pieces;
   for (const auto& [slot, members] : groups) {
     Region region;
-    for (size_t i : members) region = united(region, items[i].region);
-    for (const auto& polygon : pieces_of(region)) {
+    for (size_t i : members) region.insert(items[i].region);
+    pieces[slot] = pieces_of(region);
+  }
+  if (!piece_counts(pieces)) return false;
+
+  for (const auto& [slot, members] : groups) {
+    for (const auto& polygon : pieces[slot]) {
       Unit unit;
       unit.conductor = slot.first;
       unit.net = slot.second;
@@ -210,6 +269,7 @@ void Checker::collect() {
       units.push_back(std::move(unit));
     }
   }
+  return true;
 }
 
 Origin Checker::origin_near(const Unit& unit, const Rect& rect) const {

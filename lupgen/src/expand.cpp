@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <map>
 #include <set>
+#include <tuple>
 
 #include "stack.hpp"
 
@@ -70,6 +71,24 @@ class Expander {
   }
 
   Length half_up(Length value) const { return round_up(ceil_div(value, 2), grid); }
+
+  // Refuses a statement whose extent leaves the cell, before anything is drawn for it.
+  void inside_cell(const Rect& extent, const Origin& origin, const std::string& what) const {
+    std::string edge;
+    Length at = 0;
+    if (top(extent) > row.height) {
+      edge = "top", at = row.height;
+    } else if (bottom(extent) < 0) {
+      edge = "bottom", at = 0;
+    } else if (right(extent) > cell.width) {
+      edge = "right", at = cell.width;
+    } else if (left(extent) < 0) {
+      edge = "left", at = 0;
+    }
+    if (edge.empty()) return;
+    throw Error(origin, what + " " + describe(extent) + " crosses the " + edge + " edge of the cell at " +
+                            format_um(at));
+  }
 
   void template_straps();
   void railvias();
@@ -193,6 +212,7 @@ void Expander::place_devices() {
     layout.placements.push_back(Placement{statement.name, data->gds_cell, transform, origin});
     device_boxes[statement.name] =
         transform.apply(make_rect(data->bbox[0], data->bbox[1], data->bbox[2], data->bbox[3]));
+    inside_cell(device_boxes[statement.name], origin, "device " + statement.name);
 
     auto place = [&](const LayerPolygons& source, const std::string& terminal) {
       DevicePart part;
@@ -238,6 +258,7 @@ void Expander::straps() {
         Length y2 = std::max(a.y, b.y) + (a.y < b.y ? end_cap : start_cap);
         rect = make_rect(a.x - half_low, y1, a.x + half_high, y2);
       }
+      inside_cell(rect, origin, "strap segment " + std::to_string(i + 1));
       add(strap.layer + ".drawing", strap.net, rect, Kind::strap, origin, false);
     }
     layout.widths.push_back(WidthRecord{conductor_index(strap.layer), strap.width, "strap", origin});
@@ -278,6 +299,7 @@ void Expander::rings() {
     }
     const Rect inner = bloated(box, tap.clear, tap.clear);
     const Rect outer = bloated(inner, tap.width, tap.width);
+    inside_cell(bloated(outer, tap.psd, tap.psd), origin, "ring");
     for (const auto& side : frame(outer, inner)) add("Activ.drawing", ring.net, side, Kind::ring, origin, false);
 
     // Metal1 centred on the Activ ring; under 0.3 um it keeps the narrow Metal1 space
@@ -352,6 +374,7 @@ void Expander::pins() {
     const Origin origin = cell.at(pin.line);
     Rect rect = make_rect(pin.first.x, pin.first.y, pin.second.x, pin.second.y);
     if (width_of(rect) == 0 || height_of(rect) == 0) throw Error(origin, "pin rectangle has no area");
+    inside_cell(rect, origin, "pin");
     if (pin.layer == "Metal2") {
       const Length half = ceil_div(rules.length("Mn_a"), 2);
       auto found = row.tracks.find("Metal2");
@@ -400,6 +423,7 @@ void Expander::bands() {
     }
     Rect rect = make_rect(keepout.first.x, keepout.first.y, keepout.second.x, keepout.second.y);
     if (width_of(rect) == 0 || height_of(rect) == 0) throw Error(origin, "keepout rectangle has no area");
+    inside_cell(rect, origin, "keepout");
     layout.keepouts.push_back(Band{keepout.layer, rect, "keepout", origin});
   }
 }
@@ -423,6 +447,28 @@ void Expander::via(const ViaRequest& request) {
   }
   const Length dx = request.via.pitch_given ? request.via.dx : pitch;
   const Length dy = request.via.pitch_given ? request.via.dy : pitch;
+
+  // the array's extent and pitch before any cut is drawn, so that its size is bounded by the cell
+  Length widest = 0;
+  for (int k = request.lower; k < request.upper; ++k) {
+    const CutRule rule = cut_rule(k);
+    const Length size = rules.length(rule.size_key);
+    const Length space = rules.length(rule.space_key);
+    widest = std::max(widest, size);
+    for (const auto& [count, step, axis] : {std::make_tuple(request.via.cols, dx, "DX"),
+                                            std::make_tuple(request.via.rows, dy, "DY")}) {
+      if (count > 1 && step < size + space) {
+        throw Error(origin, std::string(axis) + " " + format_um(step) + " leaves " + format_um(step - size) +
+                                " between " + cut_name(k) + " cuts, below " + rule.space_key + " " +
+                                format_um(space));
+      }
+    }
+  }
+  const Length reach = widest / 2;
+  inside_cell(make_rect(request.via.at.x - reach, request.via.at.y - reach,
+                        request.via.at.x + static_cast<Length>(request.via.cols - 1) * dx + reach,
+                        request.via.at.y + static_cast<Length>(request.via.rows - 1) * dy + reach),
+              origin, "via array of " + std::to_string(request.via.cols) + " by " + std::to_string(request.via.rows));
 
   std::vector<Rect> boxes(cut_count);
   for (int k = request.lower; k < request.upper; ++k) {

@@ -363,6 +363,9 @@ Cell parse_cell(const std::string& path, const Template& row) {
       exactly(source, s, 2, "width N");
       if (cell.sites) throw Error(origin, "second width statement");
       cell.sites = static_cast<int>(reader.integer(w[1], s.line, "width", 1));
+      if (cell.sites > max_sites) {
+        throw Error(origin, "width " + w[1] + " is over " + std::to_string(max_sites) + " sites");
+      }
       cell.width = cell.sites * row.site_width;
     } else if (w[0] == "device") {
       need(source, s, 6, "device NAME PCELL at X,Y ORIENT KEY=VALUE ... pins TERM=NET ...");

@@ -80,6 +80,9 @@ struct Template {
 };
 
 // CELL
+// The widest cell, which bounds the tracks, the router's graph and the shapes that a legal cell holds.
+constexpr int max_sites = 10000;
+
 struct DeviceStatement {
   std::string name;
   std::string pcell;

@@ -1,0 +1,3 @@
+cell t_width_over
+width 10001
+end

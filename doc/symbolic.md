@@ -113,6 +113,8 @@ A strap centred on the top or bottom edge is shared with the flipped row beside 
 
 ## Checks
 
+Before it draws a statement, lupgen refuses one whose extent leaves the cell: a device's bounding box, a strap segment with its caps, a via array's cuts, a ring with its pSD, a pin or a keep-out. The message names the edge that it crosses. A via array whose DX or DY is under the cut size plus the cut space is refused there too. A cell is at most 10000 sites wide. Every check's work then grows with the shapes that a cell of that size can hold, and a layer that holds more cuts, or more separate pieces of metal, than can stand at the minimum size and space across the cell is refused before the pairwise checks.
+
 lupgen refuses a layout that breaks any of these, and names the rule key of the kit's JSON:
 
 - every coordinate on the grid (`grid`);
