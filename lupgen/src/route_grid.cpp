@@ -169,7 +169,7 @@ Clearance::Clearance(const Kit& kit, const Layout& layout) : kit(kit) {
     const std::string name = conductor_name(conductor);
     for (const auto* bands : {&layout.keepouts, &layout.reserves}) {
       for (const auto& band : *bands) {
-        if (band.layer == name) metal[layer].add(Item{band.rect, "keep-out", 0, band.name});
+        if (band.layer == name) metal[layer].add(Item{band.rect, "keep-out " + band.name, 0, band.name});  // no net name holds a blank
       }
     }
     const Length margin = edge_margin(kit, name + ".drawing");
