@@ -13,23 +13,16 @@ ROUTE = re.compile(r"^route_s = ([0-9.eE+-]+)$", re.M)
 
 
 def seconds(command, env=None):
-    times = []
+    """Median wall time of a whole process, and of lupgen's route step where it prints one."""
+    wall, route = [], []
     for _ in range(RUNS + 1):
         start = time.perf_counter()
-        subprocess.run(command, cwd=ROOT, check=True, capture_output=True, env=env)
-        times.append(time.perf_counter() - start)
-    return statistics.median(times[1:])
-
-
-def route_seconds(command):
-    times = []
-    for _ in range(RUNS + 1):
-        done = subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
+        done = subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True, env=env)
+        wall.append(time.perf_counter() - start)
         found = ROUTE.search(done.stdout)
-        if not found:
-            raise RuntimeError("lupgen printed no route_s: %r" % done.stdout)
-        times.append(float(found.group(1)))
-    return statistics.median(times[1:])
+        if found:
+            route.append(float(found.group(1)))
+    return statistics.median(wall[1:]), statistics.median(route[1:]) if route else None
 
 
 def routed_nets(sym):
@@ -57,9 +50,10 @@ def main(items):
                     "-rd", "request=%s" % request,
                     "-rd", "gds_out=%s" % os.path.join(scratch, name + "_devices.gds"),
                     "-rd", "json_out=%s" % os.path.join(scratch, name + "_devices.json")]
-            route = route_seconds(generate)
-            ours = seconds(generate)
-            theirs = seconds(step, env)
+            ours, route = seconds(generate)
+            theirs, _ = seconds(step, env)
+            if route is None:
+                raise RuntimeError("lupgen printed no route_s for %s" % name)
             print("%-14s %5d %10.4f %10.3f %14.3f %12.4f" % (name, routed_nets(sym), route, ours, theirs,
                                                              route / theirs))
 

@@ -52,8 +52,9 @@ def built_case():
 
 
 def run_devices(request):
-    env = dict(os.environ, KLAYOUT_PATH=str(pdk_root() / KIT / "libs.tech" / "klayout"))
     with tempfile.TemporaryDirectory(prefix="lupeck_devices_") as folder:
+        # the kit's PyCell library writes a fixed file in the temporary folder as it loads
+        env = dict(os.environ, KLAYOUT_PATH=str(pdk_root() / KIT / "libs.tech" / "klayout"), TMPDIR=folder)
         request_path = os.path.join(folder, "request.json")
         json_path = os.path.join(folder, "devices.json")
         with open(request_path, "w") as handle:

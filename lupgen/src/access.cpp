@@ -86,8 +86,13 @@ std::vector<PinAccess> pin_access(const Kit& kit, const Template& row, const Lay
     }
     const std::vector<Blocker> metal2_blockers = blockers(rules, foreign);
 
-    const auto& columns = row.tracks.at("Metal2");
-    const auto& rows = row.tracks.at("Metal3");
+    const auto tracks = [&](const std::string& layer) -> const Tracks& {
+      auto found = row.tracks.find(layer);
+      if (found == row.tracks.end()) throw Error(row.at(row.site_line), "the template has no tracks " + layer);
+      return found->second;
+    };
+    const Tracks& columns = tracks("Metal2");
+    const Tracks& rows = tracks("Metal3");
     const Length x0 = left(port.rect) + half;
     const Length y0 = bottom(port.rect) + half;
     for (Length n = ceil_div(x0 - columns.offset, columns.pitch);; ++n) {
