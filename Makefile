@@ -11,7 +11,7 @@ ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set; it must name the folder that holds $(KIT))
 endif
 
-.PHONY: all lupgen cells cases views check test signoff bench clean
+.PHONY: all lupgen cells cases views check test taps signoff bench clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -74,9 +74,13 @@ views: cells
 # TESTS AND SIGN-OFF
 check: test signoff
 
-test: cells cases
+test: cells cases taps
 	ctest --test-dir build/lupgen --output-on-failure -j 2
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# tap policy check
+taps: cells
+	$(PYTHON) klayout/tap_policy.py $(CELLS:%=build/gds/%.gds)
 
 signoff: cells
 	signoff run signoff/lupeck.toml

@@ -90,6 +90,8 @@ Every HBT sits in a ptap ring with contacts on all four sides, tied to VSS, so t
 | contact pitch along every side | at most 0.60 um, one contact in each corner |
 | connection | the ring's Metal1 is strapped to the VSS rail in the same cell |
 
+`make taps` checks the policy on the GDS of every drawn cell with `klayout/tap_policy.py`, and `make test` depends on it. An npn13G2 is found by its TRANS and EmWind shapes, and its ring is the PCell's Activ around TRANS. A lupgen ring is an Activ ring drawn in the cell itself. On each side, the contacts that sit on the side's Activ with the Cnt_c enclosure are counted, a neighbour's shared contacts included. A side fails when a corner has no contact, when two neighbouring contacts are more than the template's tap pitch apart, when a contact has no Metal1 over it, or when that Metal1 is not on the net labelled VSS (traced from Metal1 to TopMetal2 through the vias). The message names the cell, the device or the ring's lower left corner, the side and the figure, with the largest gap of a side. A missing or unreadable GDS fails, and a cell with no HBT and no ring passes with a line that says so.
+
 ## Current density
 
 The limits are those of the SG13G2 Process Specification, section 2.15 (11 years at 105 C), and the rppd limit of its section 2.8.
