@@ -1,0 +1,10 @@
+cell t_density
+width 10
+
+device R1 rppd at 0.50,2.00 R0 w=1.7u l=1.5u pins 1=A 2=N
+device R2 rppd at 2.90,2.00 R0 w=1.7u l=1.5u pins 1=N 2=B
+
+# 0.8 mA
+strap N Metal2 0.40 c2,r5 c5,r5
+pin N Metal2 1.04,2.00 1.44,3.00 output
+end

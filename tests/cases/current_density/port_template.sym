@@ -1,0 +1,9 @@
+cell t_density
+width 10
+
+device R1 rppd at 0.50,2.00 R0 w=1.7u l=1.5u pins 1=A 2=VEE
+device R2 rppd at 2.90,2.00 R0 w=1.7u l=1.5u pins 1=VEE 2=B
+
+# 0.8 mA
+strap VEE Metal2 0.40 c2,r5 c5,r5
+end
