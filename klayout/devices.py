@@ -25,16 +25,39 @@ def polygons_of(region):
     return out
 
 
+# lupgen passes every parameter as text. The via_stack PCell compares its counts as numbers, so a
+# parameter declared as a number is converted first.
+def typed(declaration, value):
+    if declaration.type == pya.PCellParameterDeclaration.TypeInt:
+        return int(value)
+    if declaration.type == pya.PCellParameterDeclaration.TypeDouble:
+        return float(value)
+    return value
+
+
+def type_name(declaration):
+    return "whole number" if declaration.type == pya.PCellParameterDeclaration.TypeInt else "number"
+
+
 # TERMINAL MAPS
-# Resistor heads are numbered from the PCell origin: head 1 is the one below the body in R0.
+# Resistor heads are numbered from the PCell origin: head 1 is the one below the body in R0, or the
+# left one where a resistor of an even number of segments has both at the bottom. Heads that the
+# PCell joins between two segments are not terminals.
 def resistor_terminals(layout, cell):
     pin = layout.find_layer(8, 2)
-    if pin is None:
+    metal = layout.find_layer(8, 0)
+    if pin is None or metal is None:
         return None
-    heads = sorted((s.bbox() for s in cell.each_shape(pin)), key=lambda b: b.bottom)
-    if len(heads) != 2:
+    heads = [s.bbox() for s in cell.each_shape(pin)]
+    ends = []
+    for piece in pya.Region(cell.shapes(metal)).each_merged():
+        inside = [head for head in heads if piece.bbox().contains(head.center())]
+        if len(inside) == 1:
+            ends.append(piece.bbox())
+    if len(ends) != 2:
         return None
-    return {"1": [(8, 0, heads[0])], "2": [(8, 0, heads[1])]}
+    ends.sort(key=lambda b: (b.bottom, b.left))
+    return {"1": [(8, 0, ends[0])], "2": [(8, 0, ends[1])]}
 
 
 def cmim_terminals(layout, cell):
@@ -76,8 +99,55 @@ def npn_terminals(layout, cell):
     return terminals
 
 
+# Source and drain are the Metal1 strips over the diffusion, alternating from the source at the PCell
+# origin; the gate is the GatPoly fingers, which the cell joins with a poly via_stack.
+def mos_terminals(layout, cell):
+    metal = layout.find_layer(8, 0)
+    poly = layout.find_layer(5, 0)
+    if metal is None or poly is None:
+        return None
+    strips = sorted((s.bbox() for s in cell.each_shape(metal) if s.is_box()), key=lambda b: b.left)
+    fingers = [s.bbox() for s in cell.each_shape(poly) if s.is_box()]
+    if len(strips) < 2 or not fingers:
+        return None
+    return {"S": [(8, 0, b) for b in strips[0::2]],
+            "D": [(8, 0, b) for b in strips[1::2]],
+            "G": [(5, 0, b) for b in fingers]}
+
+
+# A GatPoly-to-Metal1 via_stack joins a MOS's gate fingers; its Metal1 is the one terminal.
+def via_stack_terminals(layout, cell):
+    metal = layout.find_layer(8, 0)
+    if metal is None:
+        return None
+    top = [s.bbox() for s in cell.each_shape(metal)]
+    if len(top) != 1:
+        return None
+    return {"T": [(8, 0, top[0])]}
+
+
+# The npn13G2 substrate tie is the Activ ring around TRANS. The PCell draws no contacts on it, so its
+# outer and inner boxes go to lupgen, which draws Cont and Metal1 there (tie statement).
+def npn_tie(layout, cell):
+    activ = layout.find_layer(1, 0)
+    trans = layout.find_layer(26, 0)
+    if activ is None or trans is None:
+        return None
+    marker = pya.Region(cell.shapes(trans)).bbox()
+    rings = [p for p in pya.Region(cell.shapes(activ)).each_merged()
+             if p.holes() == 1 and p.bbox().contains(marker.p1) and p.bbox().contains(marker.p2)]
+    if len(rings) != 1:
+        return None
+    outer = rings[0].bbox()
+    inner = pya.Polygon(list(rings[0].each_point_hole(0))).bbox()
+    return {"outer": [outer.left, outer.bottom, outer.right, outer.top],
+            "inner": [inner.left, inner.bottom, inner.right, inner.top]}
+
+
 TERMINALS = {
     "npn13G2": npn_terminals,
+    "nmos": mos_terminals,
+    "via_stack": via_stack_terminals,
     "rppd": resistor_terminals,
     "rhigh": resistor_terminals,
     "rsil": resistor_terminals,
@@ -111,14 +181,20 @@ def main():
         decl = lib.layout().pcell_declaration(pcell)
         if decl is None:
             fail("%s: no PCell %s in %s" % (dev["name"], pcell, LIBRARY))
-        known = {p.name for p in decl.get_parameters()}
+        known = {p.name: p for p in decl.get_parameters()}
         for key in dev["params"]:
             if key not in known:
                 fail("%s: PCell %s has no parameter %s" % (dev["name"], pcell, key))
         if pcell not in TERMINALS:
             fail("%s: no terminal map for PCell %s yet" % (dev["name"], pcell))
 
-        variant = layout.create_cell(pcell, LIBRARY, dev["params"])
+        params = {}
+        for key, value in dev["params"].items():
+            try:
+                params[key] = typed(known[key], value)
+            except ValueError:
+                fail("%s: parameter %s=%s of PCell %s is not a %s" % (dev["name"], key, value, pcell, type_name(known[key])))
+        variant = layout.create_cell(pcell, LIBRARY, params)
         if variant is None:
             fail("%s: PCell %s refused its parameters" % (dev["name"], pcell))
         static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
@@ -137,8 +213,14 @@ def main():
                 continue
             shapes.append({"layer": [info.layer, info.datatype], "polygons": polygons_of(region)})
 
+        tie = None
+        if pcell == "npn13G2":
+            tie = npn_tie(layout, static)
+            if tie is None:
+                fail("%s: the npn13G2 PCell drew no single substrate-tie ring around TRANS" % dev["name"])
+
         box = static.bbox()
-        result["devices"].append({
+        entry = {
             "name": dev["name"],
             "pcell": pcell,
             "params": dev["params"],
@@ -150,7 +232,10 @@ def main():
                 for name, parts in terminals.items()
             },
             "shapes": shapes,
-        })
+        }
+        if tie:
+            entry["tie"] = tie
+        result["devices"].append(entry)
         keep.append(static.cell_index())
 
     options = pya.SaveLayoutOptions()

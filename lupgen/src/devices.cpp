@@ -135,6 +135,21 @@ DeviceSet load_devices(const std::string& path) {
     for (const auto& shape : shapes.as_array()) {
       device.shapes.push_back(layer_polygons(path, shape, context + " shapes"));
     }
+    if (const json::value* tie = object.if_contains("tie")) {
+      if (!tie->is_object()) bad(path, context + ": tie is not an object");
+      const auto& boxes = tie->as_object();
+      for (const auto& [key, target] : {std::make_pair("outer", device.tie_outer), std::make_pair("inner", device.tie_inner)}) {
+        const auto& box = member(path, boxes, key, context + " tie");
+        if (!box.is_array() || box.as_array().size() != 4) bad(path, context + ": tie " + key + " is not [x1, y1, x2, y2]");
+        for (int i = 0; i < 4; ++i) target[i] = integer(path, box.as_array()[i], context);
+      }
+      const Length* o = device.tie_outer;
+      const Length* n = device.tie_inner;
+      if (!(o[0] < n[0] && n[0] < n[2] && n[2] < o[2] && o[1] < n[1] && n[1] < n[3] && n[3] < o[3])) {
+        bad(path, context + ": tie inner box is not inside its outer box");
+      }
+      device.has_tie = true;
+    }
     if (set.find(device.name)) bad(path, "device " + device.name + " appears twice");
     set.devices.push_back(std::move(device));
   }

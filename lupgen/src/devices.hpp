@@ -22,6 +22,9 @@ struct DeviceData {
   Length bbox[4] = {0, 0, 0, 0};
   std::map<std::string, std::vector<LayerPolygons>> terminals;
   std::vector<LayerPolygons> shapes;
+  bool has_tie = false;  // npn13G2 substrate-tie ring, device coordinates
+  Length tie_outer[4] = {0, 0, 0, 0};
+  Length tie_inner[4] = {0, 0, 0, 0};
 };
 
 // The device JSON written by klayout/devices.py.

@@ -52,6 +52,8 @@ class Expander {
   Layout layout;
   std::vector<Pad> pads;
   std::map<std::string, Rect> device_boxes;
+  std::map<std::string, std::pair<Transform, const DeviceData*>> device_places;
+  std::set<std::pair<Length, Length>> contacts_placed;  // shared by rings and ties, so coincident sides get one
 
   void add(const std::string& layer, const std::string& net, const Rect& rect, Kind kind,
            const Origin& origin, bool from_template) {
@@ -95,6 +97,9 @@ class Expander {
   void place_devices();
   void straps();
   void rings();
+  void ties();
+  void outline_contacts(const Rect& centre_line, Length activ_width, Length metal_width, const std::string& net,
+                        const Origin& origin);
   void pins();
   void bands();
   void via(const ViaRequest& request);
@@ -116,6 +121,7 @@ Layout Expander::run() {
   place_devices();
   straps();
   rings();
+  ties();
   pins();
   bands();
   railvias();
@@ -212,6 +218,7 @@ void Expander::place_devices() {
     layout.placements.push_back(Placement{statement.name, data->gds_cell, transform, origin});
     device_boxes[statement.name] =
         transform.apply(make_rect(data->bbox[0], data->bbox[1], data->bbox[2], data->bbox[3]));
+    device_places.emplace(statement.name, std::make_pair(transform, data));
     inside_cell(device_boxes[statement.name], origin, "device " + statement.name);
 
     auto place = [&](const LayerPolygons& source, const std::string& terminal) {
@@ -312,59 +319,99 @@ void Expander::rings() {
       add("pSD.drawing", ring.net, side, Kind::ring, origin, false);
     }
     layout.widths.push_back(WidthRecord{1, tap.metal, "ring", origin});
+    outline_contacts(centre_line, tap.width, tap.metal, ring.net, origin);
+  }
+}
 
-    // contacts on the centre line, one per corner square
-    const Length size = rules.length("Cnt_a");
-    if (size % (2 * grid)) throw Error(origin, "half of Cnt_a " + format_um(size) + " is off the grid");
-    if (tap.width - size < 2 * rules.length("Cnt_c")) {
-      throw Error(origin, "tap width " + format_um(tap.width) + " leaves less than Cnt_c " +
-                              format_um(rules.length("Cnt_c")) + " of Activ beside a contact (Cnt_c)");
-    }
-    if (tap.metal - size < 2 * rules.length("M1_c")) {
-      throw Error(origin, "tap metal " + format_um(tap.metal) + " leaves less than M1_c " +
-                              format_um(rules.length("M1_c")) + " of Metal1 beside a contact (M1_c)");
-    }
-    const Length least = size + rules.length("Cnt_b");
-    const Point corners[4] = {{left(centre_line), bottom(centre_line)}, {right(centre_line), bottom(centre_line)},
-                              {right(centre_line), top(centre_line)}, {left(centre_line), top(centre_line)}};
-    std::set<std::pair<Length, Length>> placed;
-    for (int s = 0; s < 4; ++s) {
-      const Point a = corners[s];
-      const Point b = corners[(s + 1) % 4];
-      const Length length = std::abs(b.x - a.x) + std::abs(b.y - a.y);
-      const Length steps = length / grid;
-      std::vector<Length> offsets;
-      for (Length n = std::max<Length>(1, ceil_div(length, tap.pitch));; ++n) {
-        offsets.clear();
-        Length widest = 0;
-        for (Length i = 0; i <= n; ++i) {
-          offsets.push_back((2 * i * steps + n) / (2 * n) * grid);
-          if (i > 0) widest = std::max(widest, offsets[i] - offsets[i - 1]);
-        }
-        if (widest <= tap.pitch || n > steps) break;
+// SUBSTRATE TIES
+// An npn13G2 PCell draws its substrate tie as bare Activ under pSD. The tie gets Metal1 and contacts on
+// the centre line of its Activ, as a ring does; the Activ is drawn again on the net so that the
+// contacts land on a piece of it.
+void Expander::ties() {
+  for (const auto& tie : cell.ties) {
+    const Origin origin = cell.at(tie.line);
+    if (!row.tap) throw Error(origin, "the template has no tap statement for tie");
+    const Tap& tap = *row.tap;
+    for (const auto& name : tie.devices) {
+      auto found = device_places.find(name);
+      if (found == device_places.end()) throw Error(origin, "tie on unknown device " + name);
+      const auto& [transform, data] = found->second;
+      if (!data->has_tie) throw Error(origin, "device " + name + " (" + data->pcell + ") has no substrate tie");
+      const Length* o = data->tie_outer;
+      const Length* n = data->tie_inner;
+      const Rect outer = transform.apply(make_rect(o[0], o[1], o[2], o[3]));
+      const Rect inner = transform.apply(make_rect(n[0], n[1], n[2], n[3]));
+      const Length widths[4] = {left(inner) - left(outer), right(outer) - right(inner),
+                                bottom(inner) - bottom(outer), top(outer) - top(inner)};
+      const Length width = *std::min_element(widths, widths + 4);
+      if (*std::max_element(widths, widths + 4) != width || width % (2 * grid)) {
+        throw Error(origin, "the substrate tie of " + name + " is not one width on the grid all round");
       }
-      Length narrowest = length;
-      for (size_t i = 1; i < offsets.size(); ++i) narrowest = std::min(narrowest, offsets[i] - offsets[i - 1]);
-      if (narrowest < least) {
-        throw Error(origin, "ring side of " + format_um(length) + " um cannot hold contacts at most " +
-                                format_um(tap.pitch) + " apart and at least Cnt_a + Cnt_b " +
-                                format_um(least) + " apart (Cnt_b)");
+      for (const auto& side : frame(outer, inner)) add("Activ.drawing", tie.net, side, Kind::ring, origin, false);
+      const Rect centre_line = bloated(inner, width / 2, width / 2);
+      for (const auto& side : frame(bloated(centre_line, tap.metal / 2, tap.metal / 2),
+                                    bloated(centre_line, -tap.metal / 2, -tap.metal / 2))) {
+        add("Metal1.drawing", tie.net, side, Kind::ring, origin, false);
       }
-      RingSide side;
-      side.origin = origin;
-      side.pitch = tap.pitch;
-      for (Length offset : offsets) {
-        Point centre{a.x + (b.x > a.x ? offset : b.x < a.x ? -offset : 0),
-                     a.y + (b.y > a.y ? offset : b.y < a.y ? -offset : 0)};
-        side.centres.push_back(centre);
-        if (placed.insert({centre.x, centre.y}).second) {
-          add("Cont.drawing", ring.net,
-              make_rect(centre.x - size / 2, centre.y - size / 2, centre.x + size / 2, centre.y + size / 2),
-              Kind::cut, origin, false);
-        }
-      }
-      layout.ring_sides.push_back(side);
+      layout.widths.push_back(WidthRecord{1, tap.metal, "tie", origin});
+      outline_contacts(centre_line, width, tap.metal, tie.net, origin);
     }
+  }
+}
+
+// Contacts on a ring's centre line, one in each corner and at most the tap pitch apart along each side.
+void Expander::outline_contacts(const Rect& centre_line, Length activ_width, Length metal_width,
+                                const std::string& net, const Origin& origin) {
+  const Tap& tap = *row.tap;
+  const Length size = rules.length("Cnt_a");
+  if (size % (2 * grid)) throw Error(origin, "half of Cnt_a " + format_um(size) + " is off the grid");
+  if (activ_width - size < 2 * rules.length("Cnt_c")) {
+    throw Error(origin, "tap width " + format_um(activ_width) + " leaves less than Cnt_c " +
+                            format_um(rules.length("Cnt_c")) + " of Activ beside a contact (Cnt_c)");
+  }
+  if (metal_width - size < 2 * rules.length("M1_c")) {
+    throw Error(origin, "tap metal " + format_um(metal_width) + " leaves less than M1_c " +
+                            format_um(rules.length("M1_c")) + " of Metal1 beside a contact (M1_c)");
+  }
+  const Length least = size + rules.length("Cnt_b");
+  const Point corners[4] = {{left(centre_line), bottom(centre_line)}, {right(centre_line), bottom(centre_line)},
+                            {right(centre_line), top(centre_line)}, {left(centre_line), top(centre_line)}};
+  for (int s = 0; s < 4; ++s) {
+    const Point a = corners[s];
+    const Point b = corners[(s + 1) % 4];
+    const Length length = std::abs(b.x - a.x) + std::abs(b.y - a.y);
+    const Length steps = length / grid;
+    std::vector<Length> offsets;
+    for (Length n = std::max<Length>(1, ceil_div(length, tap.pitch));; ++n) {
+      offsets.clear();
+      Length widest = 0;
+      for (Length i = 0; i <= n; ++i) {
+        offsets.push_back((2 * i * steps + n) / (2 * n) * grid);
+        if (i > 0) widest = std::max(widest, offsets[i] - offsets[i - 1]);
+      }
+      if (widest <= tap.pitch || n > steps) break;
+    }
+    Length narrowest = length;
+    for (size_t i = 1; i < offsets.size(); ++i) narrowest = std::min(narrowest, offsets[i] - offsets[i - 1]);
+    if (narrowest < least) {
+      throw Error(origin, "ring side of " + format_um(length) + " um cannot hold contacts at most " +
+                              format_um(tap.pitch) + " apart and at least Cnt_a + Cnt_b " + format_um(least) +
+                              " apart (Cnt_b)");
+    }
+    RingSide side;
+    side.origin = origin;
+    side.pitch = tap.pitch;
+    for (Length offset : offsets) {
+      Point centre{a.x + (b.x > a.x ? offset : b.x < a.x ? -offset : 0),
+                   a.y + (b.y > a.y ? offset : b.y < a.y ? -offset : 0)};
+      side.centres.push_back(centre);
+      if (contacts_placed.insert({centre.x, centre.y}).second) {
+        add("Cont.drawing", net,
+            make_rect(centre.x - size / 2, centre.y - size / 2, centre.x + size / 2, centre.y + size / 2),
+            Kind::cut, origin, false);
+      }
+    }
+    layout.ring_sides.push_back(side);
   }
 }
 

@@ -194,6 +194,7 @@ void check_routes(const Cell& cell, const Template& row) {
   for (const auto& strap : cell.straps) known.insert(strap.net);
   for (const auto& via : cell.vias) known.insert(via.net);
   for (const auto& ring : cell.rings) known.insert(ring.net);
+  for (const auto& tie : cell.ties) known.insert(tie.net);
   for (const auto& pin : cell.pins) known.insert(pin.net);
   std::set<std::string> routed;
   for (const auto& route : cell.routes) {
@@ -455,6 +456,13 @@ Cell parse_cell(const std::string& path, const Template& row) {
       ring.devices.assign(w.begin() + 3, w.end());
       ring.line = s.line;
       cell.rings.push_back(ring);
+    } else if (w[0] == "tie") {
+      need(source, s, 3, "tie NET DEV [DEV ...]");
+      TieStatement tie;
+      tie.net = w[1];
+      tie.devices.assign(w.begin() + 2, w.end());
+      tie.line = s.line;
+      cell.ties.push_back(tie);
     } else if (w[0] == "pin") {
       if (w.size() != 5 && w.size() != 6) throw Error(origin, "expected pin NET LAYER P1 P2 [input|output|inout]");
       metal_layer(source, s.line, w[2]);

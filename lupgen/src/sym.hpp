@@ -121,6 +121,12 @@ struct RingStatement {
   int line = 0;
 };
 
+struct TieStatement {
+  std::string net;
+  std::vector<std::string> devices;
+  int line = 0;
+};
+
 struct PinStatement {
   std::string net;
   std::string layer;
@@ -152,6 +158,7 @@ struct Cell {
   std::vector<StrapStatement> straps;
   std::vector<ViaStatement> vias;
   std::vector<RingStatement> rings;
+  std::vector<TieStatement> ties;
   std::vector<PinStatement> pins;
   std::vector<KeepoutStatement> keepouts;
   std::vector<RouteStatement> routes;

@@ -30,6 +30,7 @@ Pitches and offsets come from the template's `tracks` statements. A point is wri
 | `strap NET LAYER WIDTH P1 P2 [P3 ...]` | a Manhattan wire |
 | `via NET LOWER UPPER P [array COLS ROWS [DX DY]] [extend up\|down\|left\|right]` | a via or via stack with its landing pads |
 | `ring NET around DEV [DEV ...]` | a substrate tap ring by the template's tap policy |
+| `tie NET DEV [DEV ...]` | contacts and Metal1 on the substrate tie of each named npn13G2 |
 | `pin NET LAYER P1 P2 [input\|output\|inout]` | a pin rectangle with its label |
 | `keepout LAYER P1 P2` | a region lupgen must leave empty on LAYER |
 | `route NET [NET ...]` | nets that lupgen joins with wires on the Metal1 and Metal2 tracks |
@@ -37,15 +38,17 @@ Pitches and offsets come from the template's `tracks` statements. A point is wri
 
 ### device
 
-`at X,Y` places the PCell origin, as a GDS reference would. ORIENT is `R0`, `R90`, `R180`, `R270`, `MX` (mirrored about the x axis) or `MY` (mirrored about the y axis). Every `KEY=VALUE` before `pins` is passed to the PCell as a string (`w=5u`), and the script fails on a parameter that the PCell does not declare. After `pins` each terminal of the device is given its net. The terminals are:
+`at X,Y` places the PCell origin, as a GDS reference would. ORIENT is `R0`, `R90`, `R180`, `R270`, `MX` (mirrored about the x axis) or `MY` (mirrored about the y axis). Every `KEY=VALUE` before `pins` is passed to the PCell (`w=5u`), as a number where the PCell declares the parameter a number and as text otherwise, and the script fails on a parameter that the PCell does not declare or a number that does not read. After `pins` each terminal of the device is given its net. The terminals are:
 
 | PCell | terminals | shapes |
 |---|---|---|
-| rppd, rhigh, rsil | `1`, `2` | Metal1 contact heads; `1` is the head below the body in R0 |
+| rppd, rhigh, rsil | `1`, `2` | Metal1 contact heads at the two ends of the resistor; `1` is the lower one in R0, or the left one where an even `NumberOfSegments` puts both at the bottom |
 | cmim | `PLUS`, `MINUS` | TopMetal1 (top plate) and Metal5 (bottom plate) |
-| npn13G2 | `C`, `B`, `E` | Metal1 bars above (`C`) and below (`B`) the emitter, and its Metal2 plate (`E`), each the drawing shape under the PCell's pin. Any Nx (1 to 10). The substrate tie is not a terminal. |
+| npn13G2 | `C`, `B`, `E` | Metal1 bars above (`C`) and below (`B`) the emitter, and its Metal2 plate (`E`), each the drawing shape under the PCell's pin. Any Nx (1 to 10). The substrate tie is not a terminal (see `tie`). |
+| nmos | `S`, `D`, `G` | the Metal1 strips over the diffusion, alternating from the source at the origin, and the GatPoly fingers |
+| via_stack | `T` | its Metal1; with `b_layer=GatPoly` and `t_layer=Metal1` it joins a MOS's gate fingers |
 
-A resistor's bulk is the substrate and is not written. Other PCells need a terminal map in `klayout/devices.py` before they can be used.
+A resistor's and a MOS's bulk is the substrate and is not written. A MOS's fingers are joined by a via_stack placed over their ends, which lupgen does not see as a connection, so the kit's LVS holds the gate. Other PCells need a terminal map in `klayout/devices.py` before they can be used.
 
 ### strap
 
@@ -60,6 +63,10 @@ Every metal that a via touches gets a pad, unless same-net metal (a strap, rail,
 ### ring
 
 A ring of Activ and pSD, with Cont on all four sides and a narrower Metal1 ring centred on it, around the union of the named devices' bounding boxes. Activ width, Metal1 width, clearance, pSD enclosure and the largest contact pitch are the template's `tap` values. The ring's Metal1 is on NET. lupgen does not join the ring to a rail; the cell draws that strap.
+
+### tie
+
+The npn13G2 PCell draws its substrate tie (a 0.50 um ring of Activ under pSD, 6.30 um by 6.71 um outside for Nx = 1) without contacts. `tie` draws on it what `ring` draws on its own Activ: a Metal1 ring of the template's tap metal width centred on the tie, and Cont on the same centre line, one in each corner and at most the tap pitch apart along every side. The tie's Activ is drawn again on NET, so that lupgen sees the contacts land. Columns placed 5.80 um apart share one side of their ties exactly, and a contact that two ties place at one spot is drawn once. As with `ring`, the cell draws the strap that joins the tie to the VSS rail.
 
 ### pin
 
