@@ -210,7 +210,7 @@ bool Checker::collect() {
   for (const auto& part : layout.parts) {
     if (part.terminal.empty()) continue;
     auto found = conductor_of.find(part.key);
-    if (found == conductor_of.end() || !is_metal(found->second) || part.region.empty()) continue;
+    if (found == conductor_of.end() || part.region.empty()) continue;
     Item item;
     item.conductor = found->second;
     item.net = part.net;

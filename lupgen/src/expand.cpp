@@ -54,6 +54,7 @@ class Expander {
   std::map<std::string, Rect> device_boxes;
   std::map<std::string, std::pair<Transform, const DeviceData*>> device_places;
   std::set<std::pair<Length, Length>> contacts_placed;  // shared by rings and ties, so coincident sides get one
+  std::set<std::string> tied;
 
   void add(const std::string& layer, const std::string& net, const Rect& rect, Kind kind,
            const Origin& origin, bool from_template) {
@@ -325,8 +326,8 @@ void Expander::rings() {
 
 // SUBSTRATE TIES
 // An npn13G2 PCell draws its substrate tie as bare Activ under pSD. The tie gets Metal1 and contacts on
-// the centre line of its Activ, as a ring does; the Activ is drawn again on the net so that the
-// contacts land on a piece of it.
+// the centre line of its Activ, as a ring does. Its Activ becomes a terminal of the device on the net,
+// so that the checks see the contacts land; the GDS keeps the PCell's own Activ only.
 void Expander::ties() {
   for (const auto& tie : cell.ties) {
     const Origin origin = cell.at(tie.line);
@@ -347,7 +348,16 @@ void Expander::ties() {
       if (*std::max_element(widths, widths + 4) != width || width % (2 * grid)) {
         throw Error(origin, "the substrate tie of " + name + " is not one width on the grid all round");
       }
-      for (const auto& side : frame(outer, inner)) add("Activ.drawing", tie.net, side, Kind::ring, origin, false);
+      if (!tied.insert(name).second) throw Error(origin, "tie on device " + name + " a second time");
+      DevicePart part;
+      part.device = name;
+      part.terminal = "tie";
+      part.net = tie.net;
+      part.layer = "Activ.drawing";
+      part.key = kit.layers.get(part.layer);
+      part.origin = origin;
+      part.region = region_of(frame(outer, inner));
+      layout.parts.push_back(part);
       const Rect centre_line = bloated(inner, width / 2, width / 2);
       for (const auto& side : frame(bloated(centre_line, tap.metal / 2, tap.metal / 2),
                                     bloated(centre_line, -tap.metal / 2, -tap.metal / 2))) {

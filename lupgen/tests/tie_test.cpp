@@ -35,14 +35,22 @@ BOOST_AUTO_TEST_CASE(contacts_on_every_side_and_shared_side_once) {
     }
   }
 
-  // Metal1 of the tap's width on the centre line, and the tie's Activ drawn again on its net
+  // Metal1 of the tap's width on the centre line, and the tie's Activ a terminal on the net
   const auto rings = shapes_on(outcome.layout, "Metal1.drawing", Kind::ring);
   BOOST_TEST(rings.size() == 8u);
   for (const auto* side : rings) {
     BOOST_TEST(std::min(width_of(side->rect), height_of(side->rect)) == 260);
     BOOST_TEST(side->net == "VSS");
   }
-  BOOST_TEST(shapes_on(outcome.layout, "Activ.drawing", Kind::ring).size() == 8u);
+  BOOST_TEST(shapes_on(outcome.layout, "Activ.drawing", Kind::ring).empty());
+  size_t ties = 0;
+  for (const auto& part : outcome.layout.parts) {
+    if (part.terminal != "tie") continue;
+    ++ties;
+    BOOST_TEST(part.net == "VSS");
+    BOOST_TEST(area_of(part.region) == 2600LL * 2600 - 1600LL * 1600);
+  }
+  BOOST_TEST(ties == 2u);
 }
 
 BOOST_AUTO_TEST_CASE(refused_on_a_device_without_tie) {

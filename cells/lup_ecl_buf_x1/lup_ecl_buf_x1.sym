@@ -1,0 +1,201 @@
+cell lup_ecl_buf_x1
+width 246
+
+# HBT COLUMNS
+# Columns 5.80 um apart share one side of their substrate ties; the two halves mirror each other.
+device QLSD npn13G2 at 3.60,4.80 R0 Nx=1 pins C=VCC B=VCC E=LSC
+device QLS npn13G2 at 9.40,4.80 R0 Nx=1 pins C=LSC B=A E=SA
+device QIN npn13G2 at 15.20,4.80 R0 Nx=1 pins C=MN B=SA E=TAIL
+device QBB npn13G2 at 21.00,4.80 R0 Nx=1 pins C=CN B=VBB E=MN
+device QCAS npn13G2 at 26.80,4.80 R0 Nx=1 pins C=LN B=VCAS E=CN
+device QFN npn13G2 at 32.60,4.80 R0 Nx=4 pins C=VCC B=LN E=Z_N
+device QF npn13G2 at 85.48,4.80 MY Nx=4 pins C=VCC B=LP E=Z
+device QCASN npn13G2 at 91.28,4.80 R0 Nx=1 pins C=LP B=VCAS E=CP
+device QBBN npn13G2 at 97.08,4.80 R0 Nx=1 pins C=CP B=VBB E=MP
+device QINN npn13G2 at 102.88,4.80 R0 Nx=1 pins C=MP B=SAN E=TAIL
+device QLSN npn13G2 at 108.68,4.80 R0 Nx=1 pins C=LSCN B=A_N E=SAN
+device QLSDN npn13G2 at 114.48,4.80 R0 Nx=1 pins C=VCC B=VCC E=LSCN
+tie VSS QLSD QLS QIN QBB QCAS QFN
+tie VSS QF QCASN QBBN QINN QLSN QLSDN
+strap VSS Metal1 0.26 6.50,0 6.50,1.92
+strap VSS Metal1 0.26 29.70,0 29.70,1.92
+strap VSS Metal1 0.26 88.38,0 88.38,1.92
+strap VSS Metal1 0.26 111.58,0 111.58,1.92
+
+# PASSIVES AND TAIL
+device RL rppd at 43.99,7.54 R90 w=1u l=1u b=0 pins 1=LN 2=VCC
+device RFN rppd at 42.58,1.73 R0 w=0.5u l=3.96u b=0 NumberOfSegments=2 SegmentSpacing=0.7u pins 1=Z_N 2=VEE
+device MT nmos at 55.28,1.26 R90 w=80u l=0.5u ng=8 pins D=TAIL G=VCS S=TS
+device GT via_stack at 55.57,4.93 R0 b_layer=GatPoly t_layer=Metal1 vn_columns=1 vn_rows=20 pins T=VCS
+device RT rsil at 56.75,8.56 R270 w=2u l=14.3u NumberOfSegments=2 SegmentSpacing=2.7u pins 1=TS 2=VEE
+device RLS rppd at 71.43,2.64 R90 w=0.5u l=14.6u b=0 pins 1=SA 2=VEE
+device RLSN rppd at 71.95,1.32 R90 w=0.5u l=14.6u b=0 pins 1=SAN 2=VEE
+device RF rppd at 73.22,1.73 R0 w=0.5u l=3.96u b=0 NumberOfSegments=2 SegmentSpacing=0.7u pins 1=VEE 2=Z
+device RLN rppd at 74.63,7.54 R90 w=1u l=1u b=0 pins 1=LP 2=VCC
+ring VSS around RL RFN MT GT RT RLS RLSN RF RLN
+
+# LEVEL SHIFT
+via VCC Metal1 Metal2 3.12,5.93
+strap VCC Metal2 0.30 3.12,5.93 3.12,9.60
+via VCC Metal1 Metal2 3.12,3.66
+strap VCC Metal2 0.28 3.12,3.66 1.20,3.66 1.20,9.60
+strap LSC Metal2 0.30 4.08,5.30 4.08,5.93 8.88,5.93
+via LSC Metal1 Metal2 8.88,5.93
+via A Metal1 Metal2 9.84,3.66
+pin A Metal2 9.74,2.70 9.94,3.80 input
+strap SA Metal2 0.28 10.08,4.80 12.00,4.80 12.00,3.66 14.64,3.66
+via SA Metal1 Metal2 14.64,3.66
+via SA Metal2 Metal3 12.00,3.57
+strap SA Metal3 0.20 12.00,3.57 71.71,3.57
+via SA Metal2 Metal3 71.71,3.57
+strap SA Metal2 0.20 71.71,3.57 71.71,2.78
+via SA Metal1 Metal2 71.71,2.78
+
+# CASCODE CHAIN
+via MN Metal1 Metal3 14.79,5.93 array 3 1
+strap MN Metal2 0.20 14.645,5.93 15.755,5.93
+strap MN Metal3 0.50 14.79,5.93 21.00,5.93 21.00,5.25
+via MN Metal2 Metal3 20.59,5.25 array 3 1
+via VBB Metal2 Metal3 18.24,7.77
+strap VBB Metal2 0.28 18.24,7.77 18.24,3.66 20.40,3.66
+via VBB Metal1 Metal2 20.40,3.66
+via CN Metal1 Metal2 20.95,5.93 array 3 1
+strap CN Metal2 0.20 20.805,5.93 21.915,5.93
+strap CN Metal2 1.11 21.36,5.93 21.36,6.50
+strap CN Metal2 0.60 21.36,6.50 26.00,6.50 26.00,5.40
+via LN Metal1 Metal3 26.74,5.93 array 3 1
+strap LN Metal2 0.20 26.595,5.93 27.705,5.93
+strap LN Metal3 0.50 26.74,5.93 44.73,5.93
+via VCAS Metal2 Metal3 28.40,8.19
+strap VCAS Metal2 0.28 28.40,8.19 28.40,3.66 27.36,3.66
+via VCAS Metal1 Metal2 27.36,3.66
+
+# FOLLOWER
+via LN Metal2 Metal3 30.49,5.93 array 3 1
+strap LN Metal2 0.60 30.90,5.93 30.90,3.00 32.30,3.00 32.30,3.66
+via LN Metal1 Metal2 32.10,3.66 array 2 1
+via VCC Metal1 Metal2 33.43,6.04 array 3 1
+strap VCC Metal2 1.10 33.84,6.04 33.84,9.60
+via VCC Metal2 Metal3 33.43,9.25 array 3 1
+via VCC Metal1 Metal2 35.35,6.04 array 3 1
+strap VCC Metal2 1.10 35.76,6.04 35.76,9.60
+via VCC Metal2 Metal3 35.35,9.25 array 3 1
+via VCC Metal1 Metal2 37.27,6.04 array 3 1
+strap VCC Metal2 1.10 37.68,6.04 37.68,9.60
+via VCC Metal2 Metal3 37.27,9.25 array 3 1
+pin Z_N Metal2 32.10,5.40 32.70,8.90 output
+strap Z_N Metal2 0.60 38.80,4.80 42.20,4.80 42.20,1.45 42.83,1.45
+strap Z_N Metal1 0.30 42.10,1.45 43.06,1.45
+via Z_N Metal1 Metal2 42.42,1.45 array 2 1
+
+# LOADS AND FOLLOWER PULL-DOWNS
+strap VEE Metal1 0.30 43.30,1.45 44.20,1.45
+via VEE Metal1 Metal2 43.60,1.45 array 2 1
+strap VEE Metal2 0.80 43.90,1.60 43.90,0.20
+via VEE Metal2 Metal3 43.60,0.45 array 2 1
+strap VCC Metal1 0.96 42.06,8.04 42.86,8.04
+via VCC Metal1 Metal2 42.26,7.835 array 2 2
+strap VCC Metal2 0.80 42.46,7.70 42.46,9.60
+via VCC Metal2 Metal3 42.26,9.25 array 2 1
+strap LN Metal1 0.96 44.12,8.04 44.92,8.04
+via LN Metal1 Metal2 44.32,7.835 array 2 2
+strap LN Metal2 0.80 44.52,8.45 44.52,5.93
+via LN Metal2 Metal3 44.32,5.93 array 2 1
+
+# LEVEL SHIFT, RIGHT
+# The VCC taps sit on the row's rail-via tracks where they can, and overlap the rail-via pads elsewhere.
+via VCC Metal1 Metal2 114.96,5.93
+strap VCC Metal2 0.80 114.72,5.93 114.72,9.60
+via VCC Metal1 Metal2 114.96,3.66
+strap VCC Metal2 0.28 114.96,3.66 116.62,3.66
+strap VCC Metal2 0.80 116.62,3.52 116.62,9.60
+strap LSCN Metal2 0.30 113.80,5.30 113.80,5.93 109.20,5.93
+via LSCN Metal1 Metal2 109.20,5.93
+via A_N Metal1 Metal2 108.24,3.66
+pin A_N Metal2 108.14,2.70 108.34,3.80 input
+strap SAN Metal2 0.28 108.00,4.80 106.08,4.80 106.08,3.15
+strap SAN Metal2 0.28 106.08,3.66 103.44,3.66
+via SAN Metal1 Metal2 103.44,3.66
+via SAN Metal2 Metal3 106.08,3.15
+strap SAN Metal3 0.20 106.08,3.15 72.23,3.15
+via SAN Metal2 Metal3 72.23,3.15
+strap SAN Metal2 0.20 72.23,3.15 72.23,1.57
+via SAN Metal1 Metal2 72.23,1.57
+
+# CASCODE CHAIN, RIGHT
+via MP Metal1 Metal3 102.47,5.93 array 3 1
+strap MP Metal2 0.20 102.325,5.93 103.435,5.93
+strap MP Metal3 0.50 103.29,5.93 97.08,5.93 97.08,5.25
+via MP Metal2 Metal3 96.67,5.25 array 3 1
+via VBB Metal2 Metal3 99.84,7.77
+strap VBB Metal2 0.28 99.84,7.77 99.84,3.66 97.68,3.66
+via VBB Metal1 Metal2 97.68,3.66
+via CP Metal1 Metal2 96.31,5.93 array 3 1
+strap CP Metal2 0.20 96.165,5.93 97.275,5.93
+strap CP Metal2 1.11 96.72,5.93 96.72,6.50
+strap CP Metal2 0.60 96.72,6.50 92.08,6.50 92.08,5.40
+via LP Metal1 Metal3 90.52,5.93 array 3 1
+strap LP Metal2 0.20 90.375,5.93 91.485,5.93
+strap LP Metal3 0.50 91.34,5.93 74.815,5.93
+via VCAS Metal2 Metal3 89.68,8.19
+strap VCAS Metal2 0.28 89.68,8.19 89.68,3.66 90.72,3.66
+via VCAS Metal1 Metal2 90.72,3.66
+
+# FOLLOWER, RIGHT
+via LP Metal2 Metal3 86.77,5.93 array 3 1
+strap LP Metal2 0.60 87.18,5.93 87.18,3.00 85.78,3.00 85.78,3.66
+via LP Metal1 Metal2 85.57,3.66 array 2 1
+via VCC Metal1 Metal2 83.83,6.04 array 3 1
+strap VCC Metal2 1.10 84.24,6.04 84.24,9.60
+via VCC Metal2 Metal3 83.83,9.25 array 3 1
+via VCC Metal1 Metal2 81.91,6.04 array 3 1
+strap VCC Metal2 1.10 82.32,6.04 82.32,9.60
+via VCC Metal2 Metal3 81.91,9.25 array 3 1
+via VCC Metal1 Metal2 79.99,6.04 array 3 1
+strap VCC Metal2 1.10 80.40,6.04 80.40,9.60
+via VCC Metal2 Metal3 79.99,9.25 array 3 1
+pin Z Metal2 85.38,5.40 85.98,8.90 output
+strap Z Metal2 0.60 79.28,4.80 75.88,4.80 75.88,1.45 74.49,1.45
+strap Z Metal1 0.30 73.94,1.45 74.90,1.45
+via Z Metal1 Metal2 74.28,1.45 array 2 1
+strap VEE Metal1 0.30 72.80,1.45 73.70,1.45
+via VEE Metal1 Metal2 72.96,1.45 array 2 1
+strap VEE Metal2 0.80 73.17,1.60 73.17,0.20
+via VEE Metal2 Metal3 72.96,0.45 array 2 1
+strap VCC Metal1 0.96 72.70,8.04 73.50,8.04
+via VCC Metal1 Metal2 72.90,7.835 array 2 2
+strap VCC Metal2 0.80 73.10,7.70 73.10,9.60
+via VCC Metal2 Metal3 72.90,9.25 array 2 1
+strap LP Metal1 0.96 74.76,8.04 75.56,8.04
+via LP Metal1 Metal2 74.96,7.835 array 2 2
+strap LP Metal2 0.80 75.16,8.45 75.16,5.93
+via LP Metal2 Metal3 74.96,5.93 array 2 1
+
+# TAIL
+via TAIL Metal2 Metal3 102.26,4.45 array 4 1
+via TAIL Metal2 Metal3 14.59,4.45 array 4 1
+strap TAIL Metal3 0.80 14.45,4.45 103.63,4.45
+via TAIL Metal1 Metal2 46.40,2.29 array 4 1
+via TAIL Metal1 Metal2 46.40,4.05 array 4 1
+via TAIL Metal1 Metal2 46.40,5.81 array 4 1
+via TAIL Metal1 Metal2 46.40,7.57 array 4 1
+strap TAIL Metal2 1.60 47.015,2.10 47.015,7.76
+via TAIL Metal2 Metal3 46.40,4.45 array 4 1
+via TS Metal1 Metal2 50.40,1.41 array 4 1
+via TS Metal1 Metal2 50.40,3.17 array 4 1
+via TS Metal1 Metal2 50.40,4.93 array 4 1
+via TS Metal1 Metal2 50.40,6.69 array 4 1
+via TS Metal1 Metal2 50.40,8.45 array 4 1
+strap TS Metal2 1.60 51.015,1.20 51.015,8.66
+strap TS Metal2 0.80 51.015,7.60 56.55,7.60
+via TS Metal1 Metal2 56.55,6.94 array 1 4
+strap VCS Metal1 0.16 55.57,1.60 55.57,1.00
+via VCS Metal1 Metal2 55.57,1.00
+strap VCS Metal2 0.20 55.57,1.00 55.57,1.47
+via VCS Metal2 Metal3 55.57,1.47
+via VEE Metal1 Metal2 56.55,4.34 array 1 4
+via VEE Metal1 Metal2 56.55,2.78
+via VEE Metal1 Metal2 57.03,1.57
+strap VEE Metal2 0.80 56.80,5.80 56.80,0.20
+via VEE Metal2 Metal3 56.60,0.45 array 2 1
+end

@@ -66,7 +66,7 @@ A ring of Activ and pSD, with Cont on all four sides and a narrower Metal1 ring 
 
 ### tie
 
-The npn13G2 PCell draws its substrate tie (a 0.50 um ring of Activ under pSD, 6.30 um by 6.71 um outside for Nx = 1) without contacts. `tie` draws on it what `ring` draws on its own Activ: a Metal1 ring of the template's tap metal width centred on the tie, and Cont on the same centre line, one in each corner and at most the tap pitch apart along every side. The tie's Activ is drawn again on NET, so that lupgen sees the contacts land. Columns placed 5.80 um apart share one side of their ties exactly, and a contact that two ties place at one spot is drawn once. As with `ring`, the cell draws the strap that joins the tie to the VSS rail.
+The npn13G2 PCell draws its substrate tie (a 0.50 um ring of Activ under pSD, 6.30 um by 6.71 um outside for Nx = 1) without contacts. `tie` draws on it what `ring` draws on its own Activ: a Metal1 ring of the template's tap metal width centred on the tie, and Cont on the same centre line, one in each corner and at most the tap pitch apart along every side. The tie's Activ counts as a terminal of the device on NET, so that the checks see the contacts land; the GDS keeps the PCell's Activ only. A device takes one tie. Columns placed 5.80 um apart share one side of their ties exactly, and a contact that two ties place at one spot is drawn once. As with `ring`, the cell draws the strap that joins the tie to the VSS rail.
 
 ### pin
 
