@@ -6,6 +6,8 @@ lup_apd_buf_x1 swing, delay, Q2 current, supply, tail current and device voltage
 vcc vcc 0 {vdd}
 vdut vcc vcc_dut 0
 vse vcc vcc_se 0
+* VSS of the cells under test on a node of its own, so that the MOS bulk list can name it
+vvss vss 0 0
 vvee vee 0 0
 xbias vcc 0 vcs vcas vbb vr lup_bias_ideal
 
@@ -16,13 +18,13 @@ bin_n in_n 0 v = v(vbb) - 0.15*v(ctl)
 
 * DIFFERENTIAL DRIVE
 xdrv in in_n d d_n vcc 0 0 vcs vcas vbb vr lup_ecl_buf_x1
-xdut d d_n z z_n vcc_dut 0 vee vcs vcas vbb vr lup_apd_buf_x1
+xdut d d_n z z_n vcc_dut vss vee vcs vcas vbb vr lup_apd_buf_x1
 cz z 0 {cload}
 czn z_n 0 {cload}
 
 * SINGLE-ENDED DRIVE, complement input on VBB
 xdrv_se in in_n s s_n vcc 0 0 vcs vcas vbb vr lup_ecl_buf_x1
-xse s vbb y y_n vcc_se 0 vee vcs vcas vbb vr lup_apd_buf_x1
+xse s vbb y y_n vcc_se vss vee vcs vcas vbb vr lup_apd_buf_x1
 cy y 0 {cload}
 cyn y_n 0 {cload}
 
@@ -37,6 +39,7 @@ set vce_e = ( xdut.sa xdut.san xdut.lsc xdut.lscn xdut.tail xdut.tail xdut.mn xd
 set mos_d = ( xdut.tail xdut.b xdut.bn xse.tail xse.b xse.bn )
 set mos_g = ( vcs xdut.g xdut.gn vcs xse.g xse.gn )
 set mos_s = ( xdut.ts vr vr xse.ts vr vr )
+set mos_b = ( vss vss vss vss vss vss )
 
 foreach load 20 100
   alterparam cload = {$load}f
@@ -169,7 +172,7 @@ foreach load 20 100
   echo "itail_ua = $&tail_low_ua"
   echo "itail_ua = $&tail_high_ua"
 
-  * largest VCE of any npn13G2 and largest MOS voltage over 1.32 V, over the whole run
+  * largest VCE of any npn13G2, and largest voltage between two terminals of any MOS over 1.32 V, over the whole run
   let vce = vecmax(v($vce_c[1]) - v($vce_e[1]))
   let i = 1
   * a device whose nodes are missing removes the figure rather than leaving the maximum of the rest
@@ -186,11 +189,14 @@ foreach load 20 100
   let i = 1
   repeat $#mos_d
     set k = $&i
-    unlet vgs vgd vds next
+    unlet vgs vgd vds vgb vdb vsb next
     let vgs = vecmax(abs(v($mos_g[$k]) - v($mos_s[$k])))
     let vgd = vecmax(abs(v($mos_g[$k]) - v($mos_d[$k])))
     let vds = vecmax(abs(v($mos_d[$k]) - v($mos_s[$k])))
-    let next = max(stress, max(max(vgs, vgd), vds)/1.32)
+    let vgb = vecmax(abs(v($mos_g[$k]) - v($mos_b[$k])))
+    let vdb = vecmax(abs(v($mos_d[$k]) - v($mos_b[$k])))
+    let vsb = vecmax(abs(v($mos_s[$k]) - v($mos_b[$k])))
+    let next = max(stress, max(max(max(vgs, vgd), max(vds, vgb)), max(vdb, vsb))/1.32)
     unlet stress
     let stress = next
     let i = i + 1

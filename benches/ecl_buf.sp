@@ -1,4 +1,4 @@
-lup_ecl_buf_x1 swing, delay, supply, tail current and device voltages, driven by a copy of itself
+lup_ecl_buf_x1 swing, delay, supply, tail current, device voltages and device currents, driven by a copy of itself
 .include bias_ideal.inc
 .param cload=100f
 
@@ -6,6 +6,8 @@ lup_ecl_buf_x1 swing, delay, supply, tail current and device voltages, driven by
 vcc vcc 0 {vdd}
 vdut vcc vcc_dut 0
 vse vcc vcc_se 0
+* VSS of the cells under test on a node of its own, so that the MOS bulk list can name it
+vvss vss 0 0
 vvee vee 0 0
 xbias vcc 0 vcs vcas vbb vr lup_bias_ideal
 
@@ -16,13 +18,13 @@ bin_n in_n 0 v = v(vbb) - 0.15*v(ctl)
 
 * DIFFERENTIAL DRIVE
 xdrv in in_n d d_n vcc 0 0 vcs vcas vbb vr lup_ecl_buf_x1
-xdut d d_n z z_n vcc_dut 0 vee vcs vcas vbb vr lup_ecl_buf_x1
+xdut d d_n z z_n vcc_dut vss vee vcs vcas vbb vr lup_ecl_buf_x1
 cz z 0 {cload}
 czn z_n 0 {cload}
 
 * SINGLE-ENDED DRIVE, complement input on VBB
 xdrv_se in in_n s s_n vcc 0 0 vcs vcas vbb vr lup_ecl_buf_x1
-xse s vbb y y_n vcc_se 0 vee vcs vcas vbb vr lup_ecl_buf_x1
+xse s vbb y y_n vcc_se vss vee vcs vcas vbb vr lup_ecl_buf_x1
 cy y 0 {cload}
 cyn y_n 0 {cload}
 
@@ -35,10 +37,20 @@ set vce_e = ( xdut.sa xdut.san xdut.lsc xdut.lscn xdut.tail xdut.tail xdut.mn xd
 set mos_d = ( xdut.tail xse.tail )
 set mos_g = ( vcs vcs )
 set mos_s = ( xdut.ts xse.ts )
+set mos_b = ( vss vss )
+
+* DEVICE CURRENTS of xdut: npn13G2 by name, the others by KCL at their nodes
+set hbt = ( qls qlsn qlsd qlsdn qin qinn qbb qbbn qcas qcasn qf qfn )
+set kcl = ( rl rln rf rfn rls rlsn rt mt )
+
 foreach load 20 100
   alterparam cload = {$load}f
   reset
   save all @q.xdut.xqin.qnpn13g2[ie] @q.xdut.xqinn.qnpn13g2[ie] @q.xse.xqin.qnpn13g2[ie] @q.xse.xqinn.qnpn13g2[ie]
+  foreach dev $hbt
+    save @q.xdut.x{$dev}.qnpn13g2[ic] @q.xdut.x{$dev}.qnpn13g2[ib] @q.xdut.x{$dev}.qnpn13g2[ie]
+  end
+  save @cz[i] @czn[i]
   tran 0.5p 8n 0 1p
 
   * settled levels before each edge
@@ -119,7 +131,7 @@ foreach load 20 100
   echo "itail_ua = $&tail_low_ua"
   echo "itail_ua = $&tail_high_ua"
 
-  * largest VCE of any npn13G2 and largest MOS voltage over 1.32 V, over the whole run
+  * largest VCE of any npn13G2, and largest voltage between two terminals of any MOS over 1.32 V, over the whole run
   let vce = vecmax(v($vce_c[1]) - v($vce_e[1]))
   let i = 1
   * a device whose nodes are missing removes the figure rather than leaving the maximum of the rest
@@ -136,16 +148,56 @@ foreach load 20 100
   let i = 1
   repeat $#mos_d
     set k = $&i
-    unlet vgs vgd vds next
+    unlet vgs vgd vds vgb vdb vsb next
     let vgs = vecmax(abs(v($mos_g[$k]) - v($mos_s[$k])))
     let vgd = vecmax(abs(v($mos_g[$k]) - v($mos_d[$k])))
     let vds = vecmax(abs(v($mos_d[$k]) - v($mos_s[$k])))
-    let next = max(stress, max(max(vgs, vgd), vds)/1.32)
+    let vgb = vecmax(abs(v($mos_g[$k]) - v($mos_b[$k])))
+    let vdb = vecmax(abs(v($mos_d[$k]) - v($mos_b[$k])))
+    let vsb = vecmax(abs(v($mos_s[$k]) - v($mos_b[$k])))
+    let next = max(stress, max(max(max(vgs, vgd), max(vds, vgb)), max(vdb, vsb))/1.32)
     unlet stress
     let stress = next
     let i = i + 1
   end
   echo "mos_stress = $&stress"
+
+  * terminal currents of xdut in mA: the peak over the whole run, the average from 0.5 ns to the end
+  * Peaks are approximate on fast edges. ngspice's VBIC probes leave part of the charge current out of
+  * ic and ib (about 20 %), and the tail sum gives RT the charge current of MT as well (about 30 % high).
+  * Averages and emitter currents agree with sense sources within 1 %.
+  foreach dev $hbt
+    foreach t c b e
+      unlet term term_avg peak average
+      let term = @q.xdut.x{$dev}.qnpn13g2[i{$t}]
+      meas tran term_avg avg term from=0.5n to=8n
+      let peak = vecmax(abs(term))*1e3
+      let average = abs(term_avg)*1e3
+      echo "iterm_{$dev}_{$t}_peak_ma = $&peak"
+      echo "iterm_{$dev}_{$t}_avg_ma = $&average"
+    end
+  end
+
+  * MOS and resistors by KCL, because the extracted netlist renumbers them
+  * The extracted nets' own capacitance currents are left out of these sums.
+  unlet i_rl i_rln i_rf i_rfn i_rls i_rlsn i_rt i_mt
+  let i_rl = @q.xdut.xqcas.qnpn13g2[ic] + @q.xdut.xqfn.qnpn13g2[ib]
+  let i_rln = @q.xdut.xqcasn.qnpn13g2[ic] + @q.xdut.xqf.qnpn13g2[ib]
+  let i_rf = -@q.xdut.xqf.qnpn13g2[ie] - @cz[i]
+  let i_rfn = -@q.xdut.xqfn.qnpn13g2[ie] - @czn[i]
+  let i_rls = -@q.xdut.xqls.qnpn13g2[ie] - @q.xdut.xqin.qnpn13g2[ib]
+  let i_rlsn = -@q.xdut.xqlsn.qnpn13g2[ie] - @q.xdut.xqinn.qnpn13g2[ib]
+  let i_rt = -@q.xdut.xqin.qnpn13g2[ie] - @q.xdut.xqinn.qnpn13g2[ie]
+  let i_mt = i_rt
+  foreach dev $kcl
+    unlet term term_avg peak average
+    let term = i_{$dev}
+    meas tran term_avg avg term from=0.5n to=8n
+    let peak = vecmax(abs(term))*1e3
+    let average = abs(term_avg)*1e3
+    echo "iterm_{$dev}_peak_ma = $&peak"
+    echo "iterm_{$dev}_avg_ma = $&average"
+  end
 end
 .endc
 .end

@@ -243,3 +243,25 @@ The chosen APD stage changes the architecture (the VR strap, a new bias output, 
      - minor
      - Every row of the routed block holds a bias cell, and the block treats VCS, VCAS, VBB and VR as special nets.
      - Open: ``todo:block:routed``.
+
+Third review of the plan
+------------------------
+
+The plan was reviewed a third time after the APD study, by one reviewer who read the updated plan, the APD study, the template and the locked specification and ran short ngspice decks. Its findings are numbered on from the table above, so its finding 17 is number 27 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 8 22 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 27
+     - MN2's bulk terminals overstressed
+     - MN2 and MN2N have their source on VR and their bulk on VSS. On ``benches/apd_buf.sp`` with the stand-in, MN2's VDB reaches 2.62 V, its VGB 2.42 V and its VSB 1.91 V at fast, 125 C, 3.465 V, against 1.32 V for sg13_lv_nmos. The stress figures read only VGS, VGD and VDS, so apd_mos_stress gave 0.87 and no row saw it.
+     - serious
+     - Every MOS stress figure reads all six terminal pairs. The benches give the VSS of the cells under test a named node at 0 V, so that the bulk list made from the schematic can name it. With the bulk counted, apd_mos_stress is 1.57 to 1.98 over the combinations, and ecl_mos_stress rises to 0.95 (MT's VDB, 1.25 V at fast, 125 C, 3.465 V) and still meets its row. MN2 itself is left to the APD issue: it needs a bulk that follows its source (the kit's isolated p-well) or a device whose limits hold, and then the APD rows are run again. The same holds for any MOS of lup_bias_vcs on VR or VCAS.
+     - ``tests/test_benches.py``: ``MosStress`` puts each of the six pairs just over and just under 1.32 V, takes the larger of two devices in either order and drops the figure for a missing bulk, and ``Coverage`` compares every bench's device lists, bulk included, with its cell's schematic and shows that a device taken out of the lists is caught. Rows ``ecl_mos_stress`` and ``apd_mos_stress``. Open: ``lupeck:spec:apd_mos_stress``, ``lupeck:spec:apd_mos_stress/schematic``.

@@ -1,7 +1,10 @@
 import re
 import sys
+import tempfile
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 from math import log
+from pathlib import Path
 
 from kit import ROOT, figures, models, run_ngspice
 
@@ -56,16 +59,17 @@ def delay_figures(text):
 
 # DEVICE VOLTAGE DECKS
 
-def mos_stress(bench, devices, order=None):
-    """Figures of the bench's MOS loop over sg13_lv_nmos devices held at (drain, gate, source) volts."""
+def mos_stress(bench, devices, order=None, bulk_order=None):
+    """Figures of the bench's MOS loop over sg13_lv_nmos devices held at (drain, gate, source, bulk) volts."""
     circuit = [".lib %s mos_tt" % (models() / "cornerMOSlv.lib")]
     for name, voltages in devices.items():
-        for terminal, value in zip("dgs", voltages):
+        for terminal, value in zip("dgsb", voltages):
             circuit.append("v%s_%s %s_%s 0 %s" % (terminal, name, terminal, name, value))
-        circuit.append("x%s d_%s g_%s s_%s 0 sg13_lv_nmos w=1u l=0.13u" % ((name,) * 4))
+        circuit.append("x%s d_%s g_%s s_%s b_%s sg13_lv_nmos w=1u l=0.13u" % ((name,) * 5))
     order = order or list(devices)
     control = [node_list("mos_" + terminal, ["%s_%s" % (terminal, name) for name in order])
                for terminal in "dgs"]
+    control.append(node_list("mos_b", ["b_%s" % name for name in (bulk_order or order)]))
     control += ["tran 10p 1n"] + bench_lines(bench, *STRESS_LOOP)
     return figures(run_ngspice(deck("mos stress", circuit, control)))
 
@@ -115,11 +119,16 @@ def rc_delay_ps(ohm, load_ff):
 
 class MosStress(unittest.TestCase):
 
-    # drain, gate and source volts that make one pair the worst, with the others at 0.5 V and level - 0.5 V
+    # Drain, gate, source and bulk volts that put one pair at the level and the other two terminals at
+    # 0.5 V and level - 0.5 V, so every other pair stays within level - 0.5 V. The bulk sits lowest
+    # wherever the pair allows, so that no junction is forward biased by more than 0.5 V.
     WORST = {
-        "vgs": lambda level: (0.5, 0, level),
-        "vgd": lambda level: (0, level, 0.5),
-        "vds": lambda level: (level, 0.5, 0),
+        "vgs": lambda level: (level - 0.5, 0, level, 0.5),
+        "vgd": lambda level: (level, 0, level - 0.5, 0.5),
+        "vds": lambda level: (level, level - 0.5, 0, 0.5),
+        "vgb": lambda level: (0.5, level, level - 0.5, 0),
+        "vdb": lambda level: (level, level - 0.5, 0.5, 0),
+        "vsb": lambda level: (0.5, level - 0.5, level, 0),
     }
 
     def check_limit(self, pair):
@@ -143,25 +152,47 @@ class MosStress(unittest.TestCase):
     def test_vds_sets_stress_when_worst(self):
         self.check_limit("vds")
 
+    def test_vgb_sets_stress_when_worst(self):
+        self.check_limit("vgb")
+
+    def test_vdb_sets_stress_when_worst(self):
+        self.check_limit("vdb")
+
+    def test_vsb_sets_stress_when_worst(self):
+        self.check_limit("vsb")
+
     def test_larger_stress_wins_in_either_order(self):
-        devices = {"high": (1.33, 0.5, 0), "low": (0.9, 0.5, 0)}
-        for bench in MEASURING_BENCHES:
-            for order in (["high", "low"], ["low", "high"]):
-                with self.subTest(bench=bench, order=order):
-                    printed = mos_stress(bench, devices, order)
-                    self.assertAlmostEqual(printed["mos_stress"], 1.33 / MOS_LIMIT, delta=1e-4)
+        """The high device's worst pair is a bulk pair and the low one's a channel pair, and the other way round."""
+        for high, low in (("vdb", "vgs"), ("vgd", "vsb"), ("vgb", "vds")):
+            devices = {"high": self.WORST[high](1.33), "low": self.WORST[low](1.2)}
+            for bench in MEASURING_BENCHES:
+                for order in (["high", "low"], ["low", "high"]):
+                    with self.subTest(bench=bench, high=high, order=order):
+                        printed = mos_stress(bench, devices, order)
+                        self.assertAlmostEqual(printed["mos_stress"], 1.33 / MOS_LIMIT, delta=1e-4)
 
     def test_peak_inside_run_counts(self):
-        devices = {"m": ("pwl(0 0 0.4n 0 0.5n 1.33 0.6n 0)", 0, 0)}
-        for bench in MEASURING_BENCHES:
-            with self.subTest(bench=bench):
-                self.assertAlmostEqual(mos_stress(bench, devices)["mos_stress"], 1.33 / MOS_LIMIT, delta=1e-4)
+        pulse = "pwl(0 0 0.4n 0 0.5n %g 0.6n 0)"
+        for terminals in ((pulse % 1.33, 0, 0, 0), (0, 0, 0, pulse % -1.33)):
+            for bench in MEASURING_BENCHES:
+                with self.subTest(bench=bench, terminals=terminals):
+                    printed = mos_stress(bench, {"m": terminals})
+                    self.assertAlmostEqual(printed["mos_stress"], 1.33 / MOS_LIMIT, delta=1e-4)
 
     def test_device_not_in_run_gives_no_figure(self):
         """Lists that name no node of the run must not print mos_stress (a 0 would pass any limit)."""
         for bench in MEASURING_BENCHES:
             with self.subTest(bench=bench):
-                self.assertNotIn("mos_stress", mos_stress(bench, {"m": (1.33, 0.5, 0)}, ["gone"]))
+                self.assertNotIn("mos_stress", mos_stress(bench, {"m": (1.33, 0.5, 0, 0.5)}, ["gone"]))
+
+    def test_missing_bulk_gives_no_figure(self):
+        """A bulk that is not in the run, or a bulk list one short, must remove the figure, even after a device
+        that is over the limit."""
+        devices = {"high": self.WORST["vds"](1.33), "low": self.WORST["vds"](0.9)}
+        for bench in MEASURING_BENCHES:
+            for bulks in (["high", "gone"], ["high"]):
+                with self.subTest(bench=bench, bulks=bulks):
+                    self.assertNotIn("mos_stress", mos_stress(bench, devices, ["high", "low"], bulks))
 
 
 class VceMax(unittest.TestCase):
@@ -270,8 +301,8 @@ class Sweep(unittest.TestCase):
         # xdrv has Z on node 0, which would be refused if drivers were listed
         bench = ("probe bench\n"
                  "xdrv in 0 vcc 0 vee vcs lup_probe\n"
-                 "xdut d z vcc_dut 0 vee vcs lup_probe\n"
-                 "xse s y vcc_se 0 vee vcs lup_probe m=1\n"
+                 "xdut d z vcc_dut vss_dut vee vcs lup_probe\n"
+                 "xse s y vcc_se vss_se vee vcs lup_probe m=1\n"
                  "xspare p q vcc 0 vee vcs lup_probe\n")
         self.assertEqual(sweep.device_lists(PROBE_CELL, "lup_probe", bench), [
             "set vce_c = ( vcc_dut vcc_se )",
@@ -279,11 +310,19 @@ class Sweep(unittest.TestCase):
             "set mos_d = ( z y )",
             "set mos_g = ( vcs vcs )",
             "set mos_s = ( xdut.e xse.e )",
+            "set mos_b = ( vss_dut vss_se )",
         ])
 
     def test_device_lists_refuse_terminal_on_node_zero(self):
+        for dut in ("xdut d 0 vcc_dut vss vee vcs lup_probe", "xdut d z vcc_dut 0 vee vcs lup_probe"):
+            with self.subTest(dut=dut):
+                with self.assertRaises(ValueError):
+                    sweep.device_lists(PROBE_CELL, "lup_probe", "probe bench\n%s\n" % dut)
+
+    def test_device_lists_refuse_unknown_device(self):
+        cell = PROBE_CELL.replace("sg13_lv_nmos", "sg13_hv_nmos")
         with self.assertRaises(ValueError):
-            sweep.device_lists(PROBE_CELL, "lup_probe", "probe bench\nxdut d 0 vcc_dut 0 vee vcs lup_probe\n")
+            sweep.device_lists(cell, "lup_probe", "probe bench\nxdut d z vcc_dut vss vee vcs lup_probe\n")
 
     def test_device_lists_refuse_wrong_node_count(self):
         with self.assertRaises(ValueError):
@@ -323,22 +362,254 @@ def dut_cell(lines):
     return None
 
 
+def schematic(cell):
+    return ROOT / "cells" / cell / (cell + ".spice")
+
+
+def listed_and_generated(test, bench, text, cell_text=None):
+    """The DEVICE LISTS of a bench's text, and the lists made from its xdut cell's schematic."""
+    lines = text.splitlines()
+    test.assertIn("* DEVICE LISTS", [line.strip() for line in lines], bench)
+    cell = dut_cell(lines)
+    test.assertIsNotNone(cell, "benches/%s has no xdut instance" % bench)
+    if cell_text is None:
+        if not schematic(cell).exists():
+            test.fail("benches/%s instantiates %s as xdut, but cells/%s/%s.spice is missing, "
+                      "so its DEVICE LISTS cannot be checked" % (bench, cell, cell, cell))
+        cell_text = schematic(cell).read_text()
+    return committed_lists(lines), sweep.device_lists(cell_text, cell, text)
+
+
+def without_entry(text, names, index):
+    """The bench's text with entry index removed from each of the named lists."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 4 and words[0] == "set" and words[1] in names:
+            nodes = words[4:-1]
+            del nodes[index]
+            line = node_list(words[1], nodes)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+VCE_LISTS = ("vce_c", "vce_e")
+MOS_LISTS = ("mos_d", "mos_g", "mos_s", "mos_b")
+
+
 class Coverage(unittest.TestCase):
 
     def test_device_lists_match_cell_netlists(self):
         for bench in LISTED_BENCHES:
             with self.subTest(bench=bench):
-                text = (BENCHES / bench).read_text()
-                lines = text.splitlines()
-                self.assertIn("* DEVICE LISTS", [line.strip() for line in lines], bench)
-                cell = dut_cell(lines)
-                self.assertIsNotNone(cell, "benches/%s has no xdut instance" % bench)
-                netlist = ROOT / "cells" / cell / (cell + ".spice")
-                if not netlist.exists():
-                    self.fail("benches/%s instantiates %s as xdut, but cells/%s/%s.spice is missing, "
-                              "so its DEVICE LISTS cannot be checked" % (bench, cell, cell, cell))
-                generated = sweep.device_lists(netlist.read_text(), cell, text)
-                self.assertEqual(committed_lists(lines), generated)
+                listed, generated = listed_and_generated(self, bench, (BENCHES / bench).read_text())
+                self.assertEqual(listed, generated)
+
+    def test_every_cell_with_active_devices_has_listed_bench(self):
+        duts = {dut_cell((BENCHES / bench).read_text().splitlines()) for bench in LISTED_BENCHES}
+        for netlist in sorted((ROOT / "cells").glob("lup_*/lup_*.spice")):
+            _, devices = sweep.subckt(netlist.read_text(), netlist.stem)
+            active = [device for device, model, _ in devices if model.lower() in sweep.NPN + sweep.MOS]
+            if active:
+                with self.subTest(cell=netlist.stem):
+                    self.assertIn(netlist.stem, duts, "%s holds %s, and no bench in LISTED_BENCHES lists them"
+                                  % (netlist.stem, " ".join(active)))
+
+    def test_comparison_catches_device_missing_from_lists(self):
+        """Every device's entries, and every MOS's bulk alone, taken out of a copy of the bench text."""
+        for bench in LISTED_BENCHES:
+            text = (BENCHES / bench).read_text()
+            listed, _ = listed_and_generated(self, bench, text)
+            counts = {line.split()[1]: len(line.split()) - 5 for line in listed}
+            for names in (VCE_LISTS, MOS_LISTS, ("mos_b",)):
+                self.assertIn(names[0], counts, "benches/%s has no %s list" % (bench, names[0]))
+                for index in range(counts[names[0]]):
+                    with self.subTest(bench=bench, lists=names, index=index):
+                        listed, generated = listed_and_generated(self, bench, without_entry(text, names, index))
+                        self.assertNotEqual(listed, generated)
+
+    def test_comparison_catches_device_added_to_cell(self):
+        for bench in LISTED_BENCHES:
+            text = (BENCHES / bench).read_text()
+            cell = dut_cell(text.splitlines())
+            for device in ("XQNEW VCC VCC VEE VSS npn13G2 Nx=1",
+                           "XMNEW VEE VCS VEE VSS sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1"):
+                with self.subTest(bench=bench, device=device):
+                    cell_text = schematic(cell).read_text().replace(".ends", device + "\n.ends", 1)
+                    listed, generated = listed_and_generated(self, bench, text, cell_text)
+                    self.assertNotEqual(listed, generated)
+
+
+# DEVICE CURRENTS OF THE REFERENCE BENCH
+
+CURRENT_BENCH = "ecl_buf.sp"
+CURRENT_LOOPS = ("* terminal currents of xdut in mA: the peak over the whole run, the average from 0.5 ns to the end",
+                 'echo "iterm_{$dev}_avg_ma = $&average"')
+TERMINALS = "cbe"
+
+# RF of lup_ecl_buf_x1 (rppd, 0.5 x 7.92 um) at tt, by hand from the kit's ngspice resistor models: sheet
+# resistance rsh_rppd of res_typ, and at each end the head resistance rzspec/w of subcircuit rppd. The
+# model widens the body by 6 nm in the subcircuit (weff) and 6 nm more in the card (xw).
+RPPD_SHEET = 260.0          # ohm per square
+RPPD_HEAD = 35e-6           # ohm m
+RPPD_WIDENING = 0.012e-6    # m
+RF_WIDTH = 0.5e-6
+RF_LENGTH = 7.92e-6
+
+# Edges of the bench's stimulus and the window of its averages, in ns
+RISE_AT, FALL_AT, AVERAGE_FROM, RUN_END = 2.0, 5.0, 0.5, 8.0
+
+# terminal of each other device whose current the copy of the cell senses, by its position in the
+# instance line: the one on the node where the bench takes its KCL sum
+SENSED = {"rl": 1, "rln": 1, "rf": 0, "rfn": 0, "rls": 0, "rlsn": 0, "rt": 0, "mt": 0}
+
+
+def bench_list(text, name):
+    for line in text.splitlines():
+        words = line.split()
+        if words[:3] == ["set", name, "="]:
+            return words[4:-1]
+    raise AssertionError("the bench has no list %s" % name)
+
+
+def printed_currents(text):
+    """Names of every current that the bench prints, as the device and terminal part."""
+    names = ["%s_%s" % (device, terminal) for device in bench_list(text, "hbt") for terminal in TERMINALS]
+    return names + bench_list(text, "kcl")
+
+
+def by_name(found):
+    values = {}
+    for name, value in found:
+        values.setdefault(name, []).append(value)
+    return values
+
+
+def sensed_cell(cell_text):
+    """The cell with a 0 V source in series with every terminal whose current the bench prints."""
+    lines, probes = [], []
+    for line in cell_text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            device = words[0][1:].lower()
+            if "npn13G2" in words:
+                positions = [(index, "%s_%s" % (device, terminal)) for index, terminal in enumerate(TERMINALS)]
+            else:
+                positions = [(SENSED[device], device)]
+            for index, probe in positions:
+                lines.append("vsense_%s %s sense_%s 0" % (probe, words[1 + index], probe))
+                words[1 + index] = "sense_" + probe
+                probes.append(probe)
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n", probes
+
+
+def sense_lines(probes):
+    return ["  foreach probe %s" % " ".join(probes),
+            "    unlet sense sense_avg peak average",
+            "    let sense = i(v.xdut.vsense_{$probe})",
+            "    meas tran sense_avg avg sense from=%gn to=%gn" % (AVERAGE_FROM, RUN_END),
+            "    let peak = vecmax(abs(sense))*1e3",
+            "    let average = abs(sense_avg)*1e3",
+            '    echo "sense_{$probe}_peak_ma = $&peak"',
+            '    echo "sense_{$probe}_avg_ma = $&average"',
+            "  end"]
+
+
+def run_sensed():
+    """The bench at tt on a copy of lup_ecl_buf_x1 with sense sources, printing their currents as well."""
+    text = (BENCHES / CURRENT_BENCH).read_text()
+    cell = dut_cell(text.splitlines())
+    copy, probes = sensed_cell(schematic(cell).read_text())
+    closing = "\nend\n.endc"
+    if text.count(closing) != 1:
+        raise AssertionError("benches/%s does not close its load loop just before .endc" % CURRENT_BENCH)
+    text = text.replace(closing, "\n" + "\n".join(sense_lines(probes)) + closing)
+    text = text.replace(".include bias_ideal.inc", ".include %s" % (BENCHES / "bias_ideal.inc"))
+    with tempfile.TemporaryDirectory(prefix="lupeck_sense_") as folder:
+        Path(folder, CURRENT_BENCH).write_text(text)
+        Path(folder, cell + ".spice").write_text(copy)
+        return sweep.run(Path(folder, CURRENT_BENCH), TT, {}, replaced=[Path(folder, cell + ".spice")])
+
+
+class DeviceCurrents(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            plain = pool.submit(sweep.run, BENCHES / CURRENT_BENCH, TT, {})
+            sensed = pool.submit(run_sensed)
+            cls.plain, cls.sensed = plain.result(), sensed.result()
+
+    def printed(self, run):
+        code, errors, found = run
+        self.assertEqual((code, errors), (0, []))
+        return by_name(found)
+
+    def test_every_device_of_the_cell_is_printed(self):
+        text = (BENCHES / CURRENT_BENCH).read_text()
+        cell = dut_cell(text.splitlines())
+        _, devices = sweep.subckt(schematic(cell).read_text(), cell)
+        self.assertEqual(sorted(bench_list(text, "hbt") + bench_list(text, "kcl")),
+                         sorted(device[1:].lower() for device, _, _ in devices))
+
+    def test_each_current_printed_once_per_load(self):
+        values = self.printed(self.plain)
+        names = printed_currents((BENCHES / CURRENT_BENCH).read_text())
+        expected = ["iterm_%s_%s_ma" % (name, kind) for name in names for kind in ("peak", "avg")]
+        self.assertEqual(sorted(name for name in values if name.startswith("iterm_")), sorted(expected))
+        for name in expected:
+            self.assertEqual(len(values[name]), len(LOADS), name)
+
+    def test_rf_average_matches_hand_calculation(self):
+        """V(z) sits at VOL until the rise, at VOH until the fall and at VOL again to the end of the run."""
+        values = self.printed(self.plain)
+        ohm = RPPD_SHEET * RF_LENGTH / (RF_WIDTH + RPPD_WIDENING) + 2 * RPPD_HEAD / RF_WIDTH
+        spans = (RISE_AT - AVERAGE_FROM, FALL_AT - RISE_AT, RUN_END - FALL_AT)
+        for device, levels in (("rf", ("zl1", "zh", "zl2")), ("rfn", ("znh1", "znl", "znh2"))):
+            for load in range(len(LOADS)):
+                with self.subTest(device=device, load=LOADS[load]):
+                    volts = sum(values[level][load] * span for level, span in zip(levels, spans))
+                    hand = volts / (RUN_END - AVERAGE_FROM) / ohm * 1e3
+                    self.assertGreater(hand, 0.4)
+                    self.assertLess(hand, 0.7)
+                    self.assertAlmostEqual(values["iterm_%s_avg_ma" % device][load], hand, delta=0.01 * hand)
+
+    def test_averages_match_sense_sources(self):
+        values, sensed = self.printed(self.plain), self.printed(self.sensed)
+        for name in printed_currents((BENCHES / CURRENT_BENCH).read_text()):
+            for printed, sense in zip(values["iterm_%s_avg_ma" % name], sensed["sense_%s_avg_ma" % name]):
+                with self.subTest(current=name, sense=sense):
+                    self.assertAlmostEqual(printed, sense, delta=0.01 * sense + 1e-5)
+
+    def test_peaks_match_sense_sources(self):
+        """Emitter and MT peaks within 1 %. The VBIC probes leave part of the charge current out of ic and ib,
+        and RT is given MT's charge current too, so every other peak is only held within 40 %."""
+        values, sensed = self.printed(self.plain), self.printed(self.sensed)
+        for name in printed_currents((BENCHES / CURRENT_BENCH).read_text()):
+            tolerance = 0.01 if name.endswith("_e") or name == "mt" else 0.4
+            for printed, sense in zip(values["iterm_%s_peak_ma" % name], sensed["sense_%s_peak_ma" % name]):
+                with self.subTest(current=name, sense=sense):
+                    self.assertAlmostEqual(printed, sense, delta=tolerance * sense)
+
+    def test_missing_device_gives_no_figure(self):
+        """Only QLS exists, so the bench's loops must print its currents and nothing for any other device."""
+        text = (BENCHES / CURRENT_BENCH).read_text()
+        circuit = [".lib %s hbt_typ" % (models() / "cornerHBT.lib"),
+                   ".subckt lup_part c b e", "XQLS c b e 0 npn13G2 Nx=1", ".ends lup_part",
+                   "vcc vcc 0 2", "vb b 0 pwl(0 0.8 2n 0.8 2.02n 0.9)", "re e 0 1k",
+                   "xdut vcc b e lup_part"]
+        control = [line for line in text.splitlines() if line.startswith(("set hbt", "set kcl"))]
+        control += ["save all @q.xdut.xqls.qnpn13g2[ic] @q.xdut.xqls.qnpn13g2[ib] @q.xdut.xqls.qnpn13g2[ie]",
+                    "tran 1p 8n"] + bench_lines(CURRENT_BENCH, *CURRENT_LOOPS) + ["end"]
+        printed = figures(run_ngspice(deck("one npn13G2 of the cell", circuit, control)))
+        self.assertEqual(sorted(name for name in printed if name.startswith("iterm_")),
+                         sorted("iterm_qls_%s_%s_ma" % (terminal, kind) for terminal in TERMINALS
+                                for kind in ("peak", "avg")))
+        self.assertAlmostEqual(printed["iterm_qls_e_avg_ma"],
+                               printed["iterm_qls_c_avg_ma"] + printed["iterm_qls_b_avg_ma"],
+                               delta=0.01 * printed["iterm_qls_e_avg_ma"])
 
 
 if __name__ == "__main__":

@@ -30,6 +30,7 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 # TERMINALS OF THE KIT'S DEVICES
 NPN = ("npn13g2",)
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVE = ("rppd", "rsil", "rhigh", "cap_cmim")
 
 
 def joined_lines(text):
@@ -75,10 +76,10 @@ DUTS = ("xdut", "xse")
 
 
 def device_lists(cell_text, name, bench):
-    """nutmeg lists of every npn13G2's collector and emitter and every MOS's drain, gate and source,
+    """nutmeg lists of every npn13G2's collector and emitter and every MOS's drain, gate, source and bulk,
     in the cells under test (xdut and xse, not the drivers)."""
     ports, devices = subckt(cell_text, name)
-    lists = {"vce_c": [], "vce_e": [], "mos_d": [], "mos_g": [], "mos_s": []}
+    lists = {"vce_c": [], "vce_e": [], "mos_d": [], "mos_g": [], "mos_s": [], "mos_b": []}
     for instance, connections in instances(bench, name):
         if instance.lower() not in DUTS:
             continue
@@ -100,6 +101,10 @@ def device_lists(cell_text, name, bench):
                 lists["mos_d"].append(net(nodes[0]))
                 lists["mos_g"].append(net(nodes[1]))
                 lists["mos_s"].append(net(nodes[2]))
+                lists["mos_b"].append(net(nodes[3]))
+            elif model.lower() not in PASSIVE:
+                # A device of another kind has limits of its own, which no bench list holds yet.
+                raise ValueError("%s: %s is a %s, which the device lists do not know" % (name, device, model))
     return ["set %s = ( %s )" % (key, " ".join(value)) for key, value in lists.items() if value]
 
 

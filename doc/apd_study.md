@@ -67,7 +67,7 @@ Round 3, clamp, holds B from below with QCL on VCAS against VR = VCAS - 2 VBE, a
 
 Round 4, clamp_fast, takes the kick from a second follower on the opposite input, whose pull-down returns to that input's level-shift node, so the level shift's bleed resets CC on every edge without new current. With QK at Nx=2 (it carries about 1 mA while it kicks) it meets every row at every point with wider margins than clamp, and its mean delay on the clock is 0.74 to 0.86 of the reference's. It is the choice: it needs no large MIM, its MN2 has a measured role, and it keeps its speed under a clock. It costs the VR strap and a regulator in lup_bias_vcs. At a 5 GHz clock it is still slower than the reference at tt and slow (delay ratio 1.10 and 1.31 into 100 fF, 1.14 and 1.35 into 20 fF), because after each rise QCL refills B only logarithmically and MN2's gate averages Z_N at that rate.
 
-No candidate needed a thick-oxide device: every MOS stays within 1.32 V (apd_mos_stress at most 0.87, set by the tail at fast, 125 C, 3.465 V).
+No candidate needed a thick-oxide device by apd_mos_stress as it was then taken, over VGS, VGD and VDS only (at most 0.87, set by the tail at fast, 125 C, 3.465 V). The figure now reads all six terminal pairs, and clamp_fast misses it at every combination (1.57 to 1.98), because MN2 and MN2N have their bulk on VSS and their source on VR (design review, finding 27). The tables below still give the three-pair figure.
 
 ## Tables
 
