@@ -61,7 +61,7 @@ A piece that never reaches the port or a terminal carries nothing. Sums of peak 
 
 For a net named in `route`, the router's wires join the drawn pieces. From the first piece, each of its paths runs from what is already joined to the nearest piece not yet joined and stops there (Symbolic layout format, section route), so the wires form a tree between pieces and close no loop. The bridge and loop rules then still hold when every other piece is counted as one more part, wherever the router hangs it. The port rule is not used, because the router can join the parts that it counts on. The router's wires of a net are held to the bridge bound between the net's pieces, which is at most the current of all pieces but the heaviest. In lup_term100, with RA and RB at 3 mA and RH at 5 uA, the route of CT, its Metal2 strap and its Via2 to C1 are each held to RH's 5 uA, and the 4.96 um block to 3.0025 mA.
 
-Every net that is not routed must come out as one piece that carries current, as lupgen requires. Otherwise the check stops, because a join that it does not draw (a via pad, ring or tie) may carry current past the items it judges.
+In a net that is not routed, the terminals that carry current and the port must lie in one piece, as lupgen requires. Otherwise the check stops, because a join that it does not draw (a via pad, ring or tie) may carry current past the items it judges.
 
 ## Output
 
