@@ -113,24 +113,24 @@ MACRO lup_ecl_buf_x1
       RECT 50.255 1.305 51.775 1.33 ;
       RECT 45.28 1.33 55.28 1.49 ;
       RECT 50.255 1.49 51.775 1.515 ;
-      RECT 42.1 1.3 43.06 1.6 ;
-      RECT 43.3 1.3 44.2 1.6 ;
-      RECT 72.8 1.3 73.7 1.6 ;
-      RECT 73.94 1.3 74.9 1.6 ;
       RECT 6.37 0.31 6.63 1.79 ;
       RECT 29.57 0.31 29.83 1.79 ;
       RECT 88.25 0.31 88.51 1.79 ;
       RECT 111.45 0.31 111.71 1.79 ;
-      RECT 56.92 1.34 57.22 1.8 ;
-      RECT 72.08 1.34 72.38 1.8 ;
+      RECT 56.88 1.34 57.78 1.8 ;
+      RECT 71.4 1.34 72.38 1.8 ;
+      RECT 42.1 1.05 43.06 1.85 ;
+      RECT 43.3 1.05 44.2 1.85 ;
+      RECT 72.8 1.05 73.7 1.85 ;
+      RECT 73.94 1.05 74.9 1.85 ;
       RECT 0.57 1.79 41.18 2.05 ;
       RECT 76.9 1.79 117.51 2.05 ;
       RECT 46.255 2.185 47.775 2.21 ;
       RECT 45.28 2.21 55.28 2.37 ;
       RECT 46.255 2.37 47.775 2.395 ;
       RECT 50.255 3.065 51.775 3.09 ;
-      RECT 56.4 2.66 56.7 3.12 ;
-      RECT 71.56 2.66 71.86 3.12 ;
+      RECT 56.4 2.61 57.3 3.17 ;
+      RECT 70.5 2.61 71.86 3.17 ;
       RECT 45.28 3.09 55.28 3.25 ;
       RECT 50.255 3.25 51.775 3.275 ;
       RECT 2.625 3.54 4.575 3.78 ;
@@ -211,68 +211,77 @@ MACRO lup_ecl_buf_x1
       RECT 76.9 8 117.51 8.26 ;
       RECT 55.49 1.105 55.65 8.29 ;
       RECT 50.255 8.345 51.775 8.37 ;
-      RECT 42.06 7.56 42.86 8.52 ;
-      RECT 44.12 7.56 44.92 8.52 ;
-      RECT 72.7 7.56 73.5 8.52 ;
-      RECT 74.76 7.56 75.56 8.52 ;
       RECT 45.28 8.37 55.28 8.53 ;
       RECT 56.42 6.58 56.68 8.54 ;
       RECT 71.12 3.88 71.38 8.54 ;
       RECT 50.255 8.53 51.775 8.555 ;
+      RECT 42.06 7.34 42.86 8.74 ;
+      RECT 44.12 7.34 44.92 8.74 ;
+      RECT 72.7 7.34 73.5 8.74 ;
+      RECT 74.76 7.34 75.56 8.74 ;
       RECT 41.57 0.57 41.83 9.29 ;
       RECT 75.79 0.57 76.05 9.29 ;
       RECT 41.57 9.29 76.05 9.55 ;
     LAYER Metal2 ;
       RECT 41.9 1.15 42.83 1.305 ;
       RECT 74.49 1.15 76.18 1.305 ;
+      RECT 56.2 0.2 57.4 1.425 ;
       RECT 41.9 1.305 42.93 1.595 ;
       RECT 74.18 1.305 76.18 1.595 ;
       RECT 43.5 0.2 44.3 1.6 ;
       RECT 72.77 0.2 73.57 1.6 ;
       RECT 55.47 0.855 55.67 1.615 ;
+      RECT 56.2 1.425 57.54 1.715 ;
+      RECT 71.52 1.425 72.13 1.715 ;
       RECT 41.9 1.595 42.83 1.75 ;
       RECT 74.49 1.595 76.18 1.75 ;
-      RECT 105.98 3.005 106.18 3.15 ;
-      RECT 72.13 1.425 72.33 3.295 ;
+      RECT 71.53 1.715 72.13 3.005 ;
+      RECT 70.6 2.745 71.21 3.035 ;
+      RECT 71.52 3.005 72.13 3.295 ;
+      RECT 105.775 3.005 106.385 3.295 ;
       RECT 30.6 2.7 32.6 3.3 ;
       RECT 85.48 2.7 87.48 3.3 ;
+      RECT 70.605 3.035 71.205 3.425 ;
       RECT 32 3.3 32.6 3.515 ;
       RECT 85.48 3.3 86.08 3.515 ;
-      RECT 3.02 3.515 3.22 3.52 ;
-      RECT 11.9 3.425 12.1 3.52 ;
-      RECT 14.54 3.515 14.74 3.52 ;
+      RECT 2.815 3.515 3.425 3.52 ;
+      RECT 11.695 3.425 12.305 3.52 ;
+      RECT 14.54 3.515 15.15 3.52 ;
       RECT 20.3 3.515 20.5 3.52 ;
       RECT 27.26 3.515 27.46 3.52 ;
       RECT 90.62 3.515 90.82 3.52 ;
       RECT 97.58 3.515 97.78 3.52 ;
-      RECT 103.34 3.515 103.54 3.52 ;
-      RECT 105.94 3.15 106.22 3.52 ;
-      RECT 114.86 3.515 115.06 3.52 ;
-      RECT 71.61 2.635 71.81 3.715 ;
-      RECT 1.06 3.52 3.22 3.8 ;
-      RECT 11.86 3.52 14.74 3.8 ;
+      RECT 102.93 3.515 103.54 3.52 ;
+      RECT 105.94 3.295 106.22 3.52 ;
+      RECT 114.655 3.515 115.265 3.52 ;
+      RECT 11.695 3.52 15.15 3.715 ;
+      RECT 70.6 3.425 71.21 3.715 ;
+      RECT 1.06 3.52 3.425 3.8 ;
+      RECT 11.86 3.715 15.15 3.8 ;
       RECT 18.1 3.52 20.5 3.8 ;
       RECT 27.26 3.52 28.54 3.8 ;
       RECT 89.54 3.52 90.82 3.8 ;
       RECT 97.58 3.52 99.98 3.8 ;
-      RECT 103.34 3.52 106.22 3.8 ;
-      RECT 114.86 3.52 117.02 3.8 ;
-      RECT 3.02 3.8 3.22 3.805 ;
+      RECT 102.93 3.52 106.22 3.8 ;
+      RECT 114.655 3.52 117.02 3.8 ;
+      RECT 2.815 3.8 3.425 3.805 ;
       RECT 9.74 3.8 9.94 3.805 ;
-      RECT 14.54 3.8 14.74 3.805 ;
+      RECT 14.54 3.8 15.15 3.805 ;
       RECT 20.3 3.8 20.5 3.805 ;
       RECT 27.26 3.8 27.46 3.805 ;
       RECT 32 3.515 32.61 3.805 ;
       RECT 85.47 3.515 86.08 3.805 ;
       RECT 90.62 3.8 90.82 3.805 ;
       RECT 97.58 3.8 97.78 3.805 ;
-      RECT 103.34 3.8 103.54 3.805 ;
+      RECT 102.93 3.8 103.54 3.805 ;
       RECT 108.14 3.8 108.34 3.805 ;
-      RECT 114.86 3.8 115.06 3.805 ;
+      RECT 114.655 3.8 115.265 3.805 ;
       RECT 31.675 4.015 39.075 4.5 ;
       RECT 41.9 1.75 42.5 4.5 ;
       RECT 75.58 1.75 76.18 4.5 ;
       RECT 79.005 4.015 86.405 4.5 ;
+      RECT 25.875 4.015 27.725 4.625 ;
+      RECT 90.355 4.015 92.205 4.625 ;
       RECT 8.475 4.015 10.325 4.66 ;
       RECT 11.86 3.8 12.14 4.66 ;
       RECT 105.94 3.8 106.22 4.66 ;
@@ -281,59 +290,51 @@ MACRO lup_ecl_buf_x1
       RECT 105.94 4.66 109.605 4.94 ;
       RECT 31.675 4.5 42.5 5.1 ;
       RECT 75.58 4.5 86.405 5.1 ;
-      RECT 25.875 4.015 27.725 5.4 ;
+      RECT 24.825 4.625 27.725 5.375 ;
+      RECT 90.355 4.625 93.255 5.375 ;
       RECT 31.675 5.1 39.075 5.4 ;
       RECT 79.005 5.1 86.405 5.4 ;
-      RECT 90.355 4.015 92.205 5.4 ;
       RECT 2.675 4.015 4.525 5.57 ;
       RECT 8.475 4.94 10.325 5.57 ;
       RECT 14.275 4.015 16.125 5.57 ;
       RECT 20.075 4.015 21.925 5.57 ;
-      RECT 25.7 5.4 27.725 5.57 ;
+      RECT 25.875 5.375 27.725 5.57 ;
       RECT 31.675 5.4 32.1 5.57 ;
       RECT 32.7 5.4 39.075 5.57 ;
       RECT 79.005 5.4 85.38 5.57 ;
       RECT 85.98 5.4 86.405 5.57 ;
-      RECT 90.355 5.4 92.38 5.57 ;
+      RECT 90.355 5.375 92.205 5.57 ;
       RECT 96.155 4.015 98.005 5.57 ;
       RECT 101.955 4.015 103.805 5.57 ;
       RECT 107.755 4.94 109.605 5.57 ;
       RECT 113.555 4.015 115.405 5.57 ;
       RECT 3.93 5.57 4.23 5.78 ;
       RECT 113.65 5.57 113.95 5.78 ;
-      RECT 3.93 5.78 8.88 5.785 ;
+      RECT 3.93 5.78 9.085 5.785 ;
       RECT 30.6 3.3 31.2 5.785 ;
       RECT 86.88 3.3 87.48 5.785 ;
-      RECT 109.2 5.78 113.95 5.785 ;
-      RECT 56.4 0.2 57.2 5.8 ;
-      RECT 3.02 5.785 3.22 5.93 ;
-      RECT 44.22 5.785 44.83 5.93 ;
-      RECT 74.86 5.785 75.47 5.93 ;
-      RECT 114.86 5.785 115.06 5.93 ;
-      RECT 14.645 5.83 15.755 6.03 ;
-      RECT 26.595 5.83 27.705 6.03 ;
-      RECT 90.375 5.83 91.485 6.03 ;
-      RECT 102.325 5.83 103.435 6.03 ;
-      RECT 33.33 5.895 34.35 6.04 ;
-      RECT 35.25 5.895 36.27 6.04 ;
-      RECT 37.17 5.895 38.19 6.04 ;
-      RECT 79.89 5.895 80.91 6.04 ;
-      RECT 81.81 5.895 82.83 6.04 ;
-      RECT 83.73 5.895 84.75 6.04 ;
-      RECT 3.93 5.785 8.98 6.075 ;
+      RECT 108.995 5.78 113.95 5.785 ;
+      RECT 56.2 1.715 57.4 5.8 ;
+      RECT 2.815 5.785 3.425 5.93 ;
+      RECT 114.655 5.785 115.265 5.93 ;
+      RECT 3.93 5.785 9.39 6.075 ;
       RECT 30.39 5.785 31.41 6.075 ;
       RECT 86.67 5.785 87.69 6.075 ;
-      RECT 109.1 5.785 113.95 6.075 ;
-      RECT 3.93 6.075 8.88 6.08 ;
-      RECT 109.2 6.075 113.95 6.08 ;
-      RECT 20.805 5.83 21.915 6.2 ;
-      RECT 25.7 5.57 26.3 6.2 ;
-      RECT 91.78 5.57 92.38 6.2 ;
-      RECT 96.165 5.83 97.275 6.2 ;
-      RECT 20.805 6.2 26.3 6.5 ;
-      RECT 91.78 6.2 97.275 6.5 ;
-      RECT 21.36 6.5 26.3 6.8 ;
-      RECT 91.78 6.5 96.72 6.8 ;
+      RECT 108.69 5.785 113.95 6.075 ;
+      RECT 3.93 6.075 9.085 6.08 ;
+      RECT 108.995 6.075 113.95 6.08 ;
+      RECT 20.215 5.83 21.735 6.125 ;
+      RECT 24.825 5.375 25.575 6.125 ;
+      RECT 92.505 5.375 93.255 6.125 ;
+      RECT 96.345 5.83 97.865 6.125 ;
+      RECT 20.215 6.125 25.575 6.5 ;
+      RECT 92.505 6.125 97.865 6.5 ;
+      RECT 14.445 5.83 15.965 6.58 ;
+      RECT 26.015 5.83 27.535 6.58 ;
+      RECT 90.545 5.83 92.065 6.58 ;
+      RECT 102.115 5.83 103.635 6.58 ;
+      RECT 20.975 6.5 25.575 6.875 ;
+      RECT 92.505 6.5 97.105 6.875 ;
       RECT 50.215 1.2 51.815 7.2 ;
       RECT 56.45 6.795 56.65 7.2 ;
       RECT 46.215 2.1 47.815 7.76 ;
@@ -347,24 +348,19 @@ MACRO lup_ecl_buf_x1
       RECT 56.45 8 56.65 8.315 ;
       RECT 28.3 8.19 28.5 8.335 ;
       RECT 89.58 8.19 89.78 8.335 ;
-      RECT 44.12 5.93 44.92 8.45 ;
-      RECT 74.76 5.93 75.56 8.45 ;
+      RECT 44.12 5.53 44.92 8.45 ;
+      RECT 74.76 5.53 75.56 8.45 ;
       RECT 50.215 8 51.815 8.66 ;
       RECT 1.06 3.8 1.34 9.475 ;
-      RECT 79.85 6.04 80.95 9.475 ;
-      RECT 81.77 6.04 82.87 9.475 ;
-      RECT 83.69 6.04 84.79 9.475 ;
-      RECT 2.97 5.93 3.27 9.6 ;
-      RECT 33.29 6.04 34.39 9.6 ;
-      RECT 35.21 6.04 36.31 9.6 ;
-      RECT 37.13 6.04 38.23 9.6 ;
+      RECT 2.77 5.93 3.47 9.6 ;
+      RECT 33 5.83 38.9 9.6 ;
       RECT 42.06 7.7 42.86 9.6 ;
       RECT 72.7 7.7 73.5 9.6 ;
-      RECT 79.775 9.475 80.95 9.6 ;
-      RECT 81.695 9.475 82.87 9.6 ;
-      RECT 83.615 9.475 84.79 9.6 ;
-      RECT 114.32 5.93 115.12 9.6 ;
+      RECT 79.18 5.83 85.08 9.6 ;
+      RECT 114.32 5.93 115.32 9.6 ;
       RECT 116.22 3.8 117.02 9.6 ;
+      RECT 42.16 9.6 42.77 9.805 ;
+      RECT 72.8 9.6 73.41 9.805 ;
       RECT 1.055 9.475 1.345 9.975 ;
       RECT 2.975 9.6 3.265 9.975 ;
       RECT 4.895 9.475 5.185 9.975 ;
@@ -427,25 +423,31 @@ MACRO lup_ecl_buf_x1
       RECT 114.335 9.6 114.625 9.975 ;
       RECT 116.255 9.6 116.545 9.975 ;
     LAYER Metal3 ;
-      RECT 72.085 3.05 106.225 3.25 ;
-      RECT 11.855 3.47 71.855 3.67 ;
+      RECT 71.475 3.05 106.43 3.25 ;
+      RECT 11.65 3.47 71.255 3.67 ;
+      RECT 46.2 3.91 47.9 4.05 ;
       RECT 14.45 4.05 103.63 4.85 ;
-      RECT 20.445 5.15 21.555 5.35 ;
-      RECT 96.525 5.15 97.635 5.35 ;
-      RECT 20.75 5.35 21.25 5.68 ;
-      RECT 96.83 5.35 97.33 5.68 ;
-      RECT 14.79 5.68 21.25 5.83 ;
-      RECT 26.74 5.68 44.73 5.83 ;
-      RECT 74.815 5.68 91.34 5.83 ;
-      RECT 96.83 5.68 103.29 5.83 ;
-      RECT 14.645 5.83 21.25 6.03 ;
-      RECT 26.595 5.83 44.875 6.03 ;
-      RECT 74.815 5.83 91.485 6.03 ;
-      RECT 96.83 5.83 103.435 6.03 ;
-      RECT 14.79 6.03 21.25 6.18 ;
-      RECT 26.74 6.03 44.73 6.18 ;
-      RECT 74.815 6.03 91.34 6.18 ;
-      RECT 96.83 6.03 103.29 6.18 ;
+      RECT 46.2 4.85 47.9 5.05 ;
+      RECT 20.215 5.15 21.735 5.53 ;
+      RECT 96.345 5.15 97.865 5.53 ;
+      RECT 26.16 5.505 44.73 5.63 ;
+      RECT 74.96 5.505 91.92 5.63 ;
+      RECT 14.59 5.53 21.735 5.83 ;
+      RECT 26.16 5.63 44.875 5.83 ;
+      RECT 74.815 5.63 91.92 5.83 ;
+      RECT 96.345 5.53 103.49 5.83 ;
+      RECT 14.445 5.83 21.735 5.93 ;
+      RECT 96.345 5.83 103.635 5.93 ;
+      RECT 14.445 5.93 20.975 6.03 ;
+      RECT 26.015 5.83 44.875 6.03 ;
+      RECT 74.815 5.83 92.065 6.03 ;
+      RECT 97.105 5.93 103.635 6.03 ;
+      RECT 26.16 6.03 44.875 6.24 ;
+      RECT 74.815 6.03 91.92 6.24 ;
+      RECT 14.59 6.03 20.975 6.33 ;
+      RECT 97.105 6.03 103.49 6.33 ;
+      RECT 26.16 6.24 44.73 6.355 ;
+      RECT 74.96 6.24 91.92 6.355 ;
   END
 END lup_ecl_buf_x1
 

@@ -447,14 +447,16 @@ CURRENT_LOOPS = ("* terminal currents of xdut in mA: the peak over the whole run
                  'echo "iterm_{$dev}_avg_ma = $&average"')
 TERMINALS = "cbe"
 
-# RF of lup_ecl_buf_x1 (rppd, 0.5 x 7.92 um) at tt, by hand from the kit's ngspice resistor models: sheet
-# resistance rsh_rppd of res_typ, and at each end the head resistance rzspec/w of subcircuit rppd. The
-# model widens the body by 6 nm in the subcircuit (weff) and 6 nm more in the card (xw).
+# RF of lup_ecl_buf_x1 (two rppd segments of 0.5 x 3.96 um) at tt, by hand from the kit's ngspice resistor
+# models: sheet resistance rsh_rppd of res_typ, and at each end of each segment the head resistance
+# rzspec/w of subcircuit rppd. The model widens the body by 6 nm in the subcircuit (weff) and 6 nm more in
+# the card (xw).
 RPPD_SHEET = 260.0          # ohm per square
 RPPD_HEAD = 35e-6           # ohm m
 RPPD_WIDENING = 0.012e-6    # m
 RF_WIDTH = 0.5e-6
 RF_LENGTH = 7.92e-6
+RF_SEGMENTS = 2
 
 # Edges of the bench's stimulus and the window of its averages, in ns
 RISE_AT, FALL_AT, AVERAGE_FROM, RUN_END = 2.0, 5.0, 0.5, 8.0
@@ -462,6 +464,12 @@ RISE_AT, FALL_AT, AVERAGE_FROM, RUN_END = 2.0, 5.0, 0.5, 8.0
 # terminal of each other device whose current the copy of the cell senses, by its position in the
 # instance line: the one on the node where the bench takes its KCL sum
 SENSED = {"rl": 1, "rln": 1, "rf": 0, "rfn": 0, "rls": 0, "rlsn": 0, "rt": 0, "mt": 0}
+
+
+def drawn_name(device):
+    """A resistor that the layout draws in segments is one device there and in the bench: rf1 and rf2 are rf."""
+    base = device.rstrip("0123456789")
+    return base if base != device and base in SENSED else device
 
 
 def bench_list(text, name):
@@ -494,8 +502,10 @@ def sensed_cell(cell_text):
             device = words[0][1:].lower()
             if "npn13G2" in words:
                 positions = [(index, "%s_%s" % (device, terminal)) for index, terminal in enumerate(TERMINALS)]
+            elif drawn_name(device) != device and not device.endswith("1"):
+                positions = []  # the first segment carries the same current
             else:
-                positions = [(SENSED[device], device)]
+                positions = [(SENSED[drawn_name(device)], drawn_name(device))]
             for index, probe in positions:
                 lines.append("vsense_%s %s sense_%s 0" % (probe, words[1 + index], probe))
                 words[1 + index] = "sense_" + probe
@@ -552,7 +562,7 @@ class DeviceCurrents(unittest.TestCase):
         cell = dut_cell(text.splitlines())
         _, devices = sweep.subckt(schematic(cell).read_text(), cell)
         self.assertEqual(sorted(bench_list(text, "hbt") + bench_list(text, "kcl")),
-                         sorted(device[1:].lower() for device, _, _ in devices))
+                         sorted({drawn_name(device[1:].lower()) for device, _, _ in devices}))
 
     def test_each_current_printed_once_per_load(self):
         values = self.printed(self.plain)
@@ -565,7 +575,7 @@ class DeviceCurrents(unittest.TestCase):
     def test_rf_average_matches_hand_calculation(self):
         """V(z) sits at VOL until the rise, at VOH until the fall and at VOL again to the end of the run."""
         values = self.printed(self.plain)
-        ohm = RPPD_SHEET * RF_LENGTH / (RF_WIDTH + RPPD_WIDENING) + 2 * RPPD_HEAD / RF_WIDTH
+        ohm = RPPD_SHEET * RF_LENGTH / (RF_WIDTH + RPPD_WIDENING) + 2 * RF_SEGMENTS * RPPD_HEAD / RF_WIDTH
         spans = (RISE_AT - AVERAGE_FROM, FALL_AT - RISE_AT, RUN_END - FALL_AT)
         for device, levels in (("rf", ("zl1", "zh", "zl2")), ("rfn", ("znh1", "znl", "znh2"))):
             for load in range(len(LOADS)):

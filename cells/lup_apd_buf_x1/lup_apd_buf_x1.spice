@@ -23,7 +23,9 @@ XRLN VCC LP VSS rppd w=1e-6 l=1.0e-6 b=0 m=1
 
 * TAIL
 XMT TAIL VCS TS VSS sg13_lv_nmos w=80e-6 l=0.5e-6 ng=8 m=1
-XRT TS VEE VSS rsil w=2e-6 l=28.6e-6 b=0 m=1
+* RT is written as the two segments that lup_ecl_buf_x1 draws, so that both tails stay equal.
+XRT1 TS RTM VSS rsil w=2e-6 l=14.3e-6 b=0 m=1
+XRT2 RTM VEE VSS rsil w=2e-6 l=14.3e-6 b=0 m=1
 
 * OUTPUT Z
 * Q1 pulls up from LP; Q2 pulls down to VR. QCL on VCAS and the mirror diode QD hold Q2's base at its

@@ -35,37 +35,41 @@ device RLN rppd at 74.63,7.54 R90 w=1u l=1u b=0 pins 1=LP 2=VCC
 ring VSS around RL RFN MT GT RT RLS RLSN RF RLN
 
 # LEVEL SHIFT
-via VCC Metal1 Metal2 3.12,5.93
-strap VCC Metal2 0.30 3.12,5.93 3.12,9.60
-via VCC Metal1 Metal2 3.12,3.66
+via VCC Metal1 Metal2 2.915,5.93 array 2 1
+strap VCC Metal2 0.70 3.12,5.93 3.12,9.60
+via VCC Metal1 Metal2 2.915,3.66 array 2 1
 strap VCC Metal2 0.28 3.12,3.66 1.20,3.66 1.20,9.60
-strap LSC Metal2 0.30 4.08,5.30 4.08,5.93 8.88,5.93
-via LSC Metal1 Metal2 8.88,5.93
+strap LSC Metal2 0.30 4.08,5.30 4.08,5.93 9.085,5.93
+via LSC Metal1 Metal2 8.88,5.93 array 2 1
 via A Metal1 Metal2 9.84,3.66
 pin A Metal2 9.74,2.70 9.94,3.80 input
-strap SA Metal2 0.28 10.08,4.80 12.00,4.80 12.00,3.66 14.64,3.66
-via SA Metal1 Metal2 14.64,3.66
-via SA Metal2 Metal3 12.00,3.57
-strap SA Metal3 0.20 12.00,3.57 71.71,3.57
-via SA Metal2 Metal3 71.71,3.57
-strap SA Metal2 0.20 71.71,3.57 71.71,2.78
-via SA Metal1 Metal2 71.71,2.78
+strap SA Metal2 0.28 10.08,4.80 12.00,4.80 12.00,3.43
+strap SA Metal2 0.28 12.00,3.66 15.05,3.66
+via SA Metal1 Metal2 14.64,3.66 array 2 1
+via SA Metal2 Metal3 11.795,3.57 array 2 1
+strap SA Metal3 0.20 11.795,3.57 71.11,3.57
+via SA Metal2 Metal3 70.70,3.57 array 2 1
+strap SA Metal2 0.60 70.905,3.57 70.905,2.89
+strap SA Metal1 0.56 70.50,2.89 71.86,2.89
+via SA Metal1 Metal2 70.70,2.89 array 2 1
 
 # CASCODE CHAIN
-via MN Metal1 Metal3 14.79,5.93 array 3 1
-strap MN Metal2 0.20 14.645,5.93 15.755,5.93
-strap MN Metal3 0.50 14.79,5.93 21.00,5.93 21.00,5.25
-via MN Metal2 Metal3 20.59,5.25 array 3 1
+# Each collector leaves its bar through four cuts; the Metal2 between stacked cuts keeps 0.24 um
+# from the wide emitter plate below.
+via MN Metal1 Metal3 14.59,5.93 array 4 1
+strap MN Metal2 0.75 14.445,6.205 15.965,6.205
+strap MN Metal3 0.80 14.59,5.93 20.975,5.93
+strap MN Metal3 1.52 20.975,5.15 20.975,5.93
+via MN Metal2 Metal3 20.36,5.25 array 4 1
 via VBB Metal2 Metal3 18.24,7.77
 strap VBB Metal2 0.28 18.24,7.77 18.24,3.66 20.40,3.66
 via VBB Metal1 Metal2 20.40,3.66
-via CN Metal1 Metal2 20.95,5.93 array 3 1
-strap CN Metal2 0.20 20.805,5.93 21.915,5.93
-strap CN Metal2 1.11 21.36,5.93 21.36,6.50
-strap CN Metal2 0.60 21.36,6.50 26.00,6.50 26.00,5.40
-via LN Metal1 Metal3 26.74,5.93 array 3 1
-strap LN Metal2 0.20 26.595,5.93 27.705,5.93
-strap LN Metal3 0.50 26.74,5.93 44.73,5.93
+via CN Metal1 Metal2 20.36,5.93 array 4 1
+strap CN Metal2 1.52 20.975,5.83 20.975,6.50
+strap CN Metal2 0.75 20.975,6.50 25.20,6.50 25.20,5.00 26.20,5.00
+via LN Metal1 Metal3 26.16,5.93 array 4 1
+strap LN Metal2 0.75 26.015,6.205 27.535,6.205
+strap LN Metal3 0.85 26.16,5.93 44.73,5.93
 via VCAS Metal2 Metal3 28.40,8.19
 strap VCAS Metal2 0.28 28.40,8.19 28.40,3.66 27.36,3.66
 via VCAS Metal1 Metal2 27.36,3.66
@@ -74,69 +78,64 @@ via VCAS Metal1 Metal2 27.36,3.66
 via LN Metal2 Metal3 30.49,5.93 array 3 1
 strap LN Metal2 0.60 30.90,5.93 30.90,3.00 32.30,3.00 32.30,3.66
 via LN Metal1 Metal2 32.10,3.66 array 2 1
-via VCC Metal1 Metal2 33.43,6.04 array 3 1
-strap VCC Metal2 1.10 33.84,6.04 33.84,9.60
-via VCC Metal2 Metal3 33.43,9.25 array 3 1
-via VCC Metal1 Metal2 35.35,6.04 array 3 1
-strap VCC Metal2 1.10 35.76,6.04 35.76,9.60
-via VCC Metal2 Metal3 35.35,9.25 array 3 1
-via VCC Metal1 Metal2 37.27,6.04 array 3 1
-strap VCC Metal2 1.10 37.68,6.04 37.68,9.60
-via VCC Metal2 Metal3 37.27,9.25 array 3 1
+via VCC Metal1 Metal2 33.20,6.04 array 14 1
+strap VCC Metal2 5.90 35.95,5.83 35.95,9.60
+via VCC Metal2 Metal3 33.20,9.25 array 14 1
 pin Z_N Metal2 32.10,5.40 32.70,8.90 output
 strap Z_N Metal2 0.60 38.80,4.80 42.20,4.80 42.20,1.45 42.83,1.45
-strap Z_N Metal1 0.30 42.10,1.45 43.06,1.45
+strap Z_N Metal1 0.80 42.10,1.45 43.06,1.45
 via Z_N Metal1 Metal2 42.42,1.45 array 2 1
 
 # LOADS AND FOLLOWER PULL-DOWNS
-strap VEE Metal1 0.30 43.30,1.45 44.20,1.45
+strap VEE Metal1 0.80 43.30,1.45 44.20,1.45
 via VEE Metal1 Metal2 43.60,1.45 array 2 1
 strap VEE Metal2 0.80 43.90,1.60 43.90,0.20
 via VEE Metal2 Metal3 43.60,0.45 array 2 1
-strap VCC Metal1 0.96 42.06,8.04 42.86,8.04
+strap VCC Metal1 1.40 42.06,8.04 42.86,8.04
 via VCC Metal1 Metal2 42.26,7.835 array 2 2
 strap VCC Metal2 0.80 42.46,7.70 42.46,9.60
-via VCC Metal2 Metal3 42.26,9.25 array 2 1
-strap LN Metal1 0.96 44.12,8.04 44.92,8.04
+via VCC Metal2 Metal3 42.26,9.25 array 2 2
+strap LN Metal1 1.40 44.12,8.04 44.92,8.04
 via LN Metal1 Metal2 44.32,7.835 array 2 2
-strap LN Metal2 0.80 44.52,8.45 44.52,5.93
-via LN Metal2 Metal3 44.32,5.93 array 2 1
+strap LN Metal2 0.80 44.52,8.45 44.52,5.53
+via LN Metal2 Metal3 44.32,5.73 array 2 2
 
 # LEVEL SHIFT, RIGHT
-# The VCC taps sit on the row's rail-via tracks where they can, and overlap the rail-via pads elsewhere.
-via VCC Metal1 Metal2 114.96,5.93
-strap VCC Metal2 0.80 114.72,5.93 114.72,9.60
-via VCC Metal1 Metal2 114.96,3.66
+# The VCC taps overlap the row's rail-via pads, which stand on other tracks in this half.
+via VCC Metal1 Metal2 114.755,5.93 array 2 1
+strap VCC Metal2 1.00 114.82,5.93 114.82,9.60
+via VCC Metal1 Metal2 114.755,3.66 array 2 1
 strap VCC Metal2 0.28 114.96,3.66 116.62,3.66
 strap VCC Metal2 0.80 116.62,3.52 116.62,9.60
-strap LSCN Metal2 0.30 113.80,5.30 113.80,5.93 109.20,5.93
-via LSCN Metal1 Metal2 109.20,5.93
+strap LSCN Metal2 0.30 113.80,5.30 113.80,5.93 108.995,5.93
+via LSCN Metal1 Metal2 108.79,5.93 array 2 1
 via A_N Metal1 Metal2 108.24,3.66
 pin A_N Metal2 108.14,2.70 108.34,3.80 input
-strap SAN Metal2 0.28 108.00,4.80 106.08,4.80 106.08,3.15
-strap SAN Metal2 0.28 106.08,3.66 103.44,3.66
-via SAN Metal1 Metal2 103.44,3.66
-via SAN Metal2 Metal3 106.08,3.15
-strap SAN Metal3 0.20 106.08,3.15 72.23,3.15
-via SAN Metal2 Metal3 72.23,3.15
-strap SAN Metal2 0.20 72.23,3.15 72.23,1.57
-via SAN Metal1 Metal2 72.23,1.57
+strap SAN Metal2 0.28 108.00,4.80 106.08,4.80 106.08,3.01
+strap SAN Metal2 0.28 106.08,3.66 103.03,3.66
+via SAN Metal1 Metal2 103.03,3.66 array 2 1
+via SAN Metal2 Metal3 105.875,3.15 array 2 1
+strap SAN Metal3 0.20 106.285,3.15 71.62,3.15
+via SAN Metal2 Metal3 71.62,3.15 array 2 1
+strap SAN Metal2 0.60 71.83,3.15 71.83,1.57
+strap SAN Metal1 0.46 71.40,1.57 72.38,1.57
+via SAN Metal1 Metal2 71.62,1.57 array 2 1
 
 # CASCODE CHAIN, RIGHT
-via MP Metal1 Metal3 102.47,5.93 array 3 1
-strap MP Metal2 0.20 102.325,5.93 103.435,5.93
-strap MP Metal3 0.50 103.29,5.93 97.08,5.93 97.08,5.25
-via MP Metal2 Metal3 96.67,5.25 array 3 1
+via MP Metal1 Metal3 102.26,5.93 array 4 1
+strap MP Metal2 0.75 102.115,6.205 103.635,6.205
+strap MP Metal3 0.80 103.49,5.93 97.105,5.93
+strap MP Metal3 1.52 97.105,5.15 97.105,5.93
+via MP Metal2 Metal3 96.49,5.25 array 4 1
 via VBB Metal2 Metal3 99.84,7.77
 strap VBB Metal2 0.28 99.84,7.77 99.84,3.66 97.68,3.66
 via VBB Metal1 Metal2 97.68,3.66
-via CP Metal1 Metal2 96.31,5.93 array 3 1
-strap CP Metal2 0.20 96.165,5.93 97.275,5.93
-strap CP Metal2 1.11 96.72,5.93 96.72,6.50
-strap CP Metal2 0.60 96.72,6.50 92.08,6.50 92.08,5.40
-via LP Metal1 Metal3 90.52,5.93 array 3 1
-strap LP Metal2 0.20 90.375,5.93 91.485,5.93
-strap LP Metal3 0.50 91.34,5.93 74.815,5.93
+via CP Metal1 Metal2 96.49,5.93 array 4 1
+strap CP Metal2 1.52 97.105,5.83 97.105,6.50
+strap CP Metal2 0.75 97.105,6.50 92.88,6.50 92.88,5.00 91.88,5.00
+via LP Metal1 Metal3 90.69,5.93 array 4 1
+strap LP Metal2 0.75 90.545,6.205 92.065,6.205
+strap LP Metal3 0.85 91.92,5.93 74.96,5.93
 via VCAS Metal2 Metal3 89.68,8.19
 strap VCAS Metal2 0.28 89.68,8.19 89.68,3.66 90.72,3.66
 via VCAS Metal1 Metal2 90.72,3.66
@@ -145,36 +144,34 @@ via VCAS Metal1 Metal2 90.72,3.66
 via LP Metal2 Metal3 86.77,5.93 array 3 1
 strap LP Metal2 0.60 87.18,5.93 87.18,3.00 85.78,3.00 85.78,3.66
 via LP Metal1 Metal2 85.57,3.66 array 2 1
-via VCC Metal1 Metal2 83.83,6.04 array 3 1
-strap VCC Metal2 1.10 84.24,6.04 84.24,9.60
-via VCC Metal2 Metal3 83.83,9.25 array 3 1
-via VCC Metal1 Metal2 81.91,6.04 array 3 1
-strap VCC Metal2 1.10 82.32,6.04 82.32,9.60
-via VCC Metal2 Metal3 81.91,9.25 array 3 1
-via VCC Metal1 Metal2 79.99,6.04 array 3 1
-strap VCC Metal2 1.10 80.40,6.04 80.40,9.60
-via VCC Metal2 Metal3 79.99,9.25 array 3 1
+via VCC Metal1 Metal2 79.55,6.04 array 14 1
+strap VCC Metal2 5.90 82.13,5.83 82.13,9.60
+via VCC Metal2 Metal3 79.55,9.25 array 14 1
 pin Z Metal2 85.38,5.40 85.98,8.90 output
 strap Z Metal2 0.60 79.28,4.80 75.88,4.80 75.88,1.45 74.49,1.45
-strap Z Metal1 0.30 73.94,1.45 74.90,1.45
+strap Z Metal1 0.80 73.94,1.45 74.90,1.45
 via Z Metal1 Metal2 74.28,1.45 array 2 1
-strap VEE Metal1 0.30 72.80,1.45 73.70,1.45
+strap VEE Metal1 0.80 72.80,1.45 73.70,1.45
 via VEE Metal1 Metal2 72.96,1.45 array 2 1
 strap VEE Metal2 0.80 73.17,1.60 73.17,0.20
 via VEE Metal2 Metal3 72.96,0.45 array 2 1
-strap VCC Metal1 0.96 72.70,8.04 73.50,8.04
+strap VCC Metal1 1.40 72.70,8.04 73.50,8.04
 via VCC Metal1 Metal2 72.90,7.835 array 2 2
 strap VCC Metal2 0.80 73.10,7.70 73.10,9.60
-via VCC Metal2 Metal3 72.90,9.25 array 2 1
-strap LP Metal1 0.96 74.76,8.04 75.56,8.04
+via VCC Metal2 Metal3 72.90,9.25 array 2 2
+strap LP Metal1 1.40 74.76,8.04 75.56,8.04
 via LP Metal1 Metal2 74.96,7.835 array 2 2
-strap LP Metal2 0.80 75.16,8.45 75.16,5.93
-via LP Metal2 Metal3 74.96,5.93 array 2 1
+strap LP Metal2 0.80 75.16,8.45 75.16,5.53
+via LP Metal2 Metal3 74.96,5.73 array 2 2
 
 # TAIL
-via TAIL Metal2 Metal3 102.26,4.45 array 4 1
+# One strap from each input pair meets the tail device's via array on a wider block, which alone
+# joins the three branches, so that each strap and the array carry their own branch's current.
 via TAIL Metal2 Metal3 14.59,4.45 array 4 1
-strap TAIL Metal3 0.80 14.45,4.45 103.63,4.45
+via TAIL Metal2 Metal3 102.26,4.45 array 4 1
+strap TAIL Metal3 0.80 14.45,4.45 46.25,4.45
+strap TAIL Metal3 1.14 46.20,4.48 47.90,4.48
+strap TAIL Metal3 0.80 47.85,4.45 103.63,4.45
 via TAIL Metal1 Metal2 46.40,2.29 array 4 1
 via TAIL Metal1 Metal2 46.40,4.05 array 4 1
 via TAIL Metal1 Metal2 46.40,5.81 array 4 1
@@ -194,8 +191,10 @@ via VCS Metal1 Metal2 55.57,1.00
 strap VCS Metal2 0.20 55.57,1.00 55.57,1.47
 via VCS Metal2 Metal3 55.57,1.47
 via VEE Metal1 Metal2 56.55,4.34 array 1 4
-via VEE Metal1 Metal2 56.55,2.78
-via VEE Metal1 Metal2 57.03,1.57
-strap VEE Metal2 0.80 56.80,5.80 56.80,0.20
-via VEE Metal2 Metal3 56.60,0.45 array 2 1
+strap VEE Metal1 0.56 56.40,2.89 57.30,2.89
+via VEE Metal1 Metal2 56.55,2.89 array 2 1
+strap VEE Metal1 0.46 56.88,1.57 57.78,1.57
+via VEE Metal1 Metal2 57.03,1.57 array 2 1
+strap VEE Metal2 1.20 56.80,5.80 56.80,0.20
+via VEE Metal2 Metal3 56.39,0.35 array 3 2
 end
