@@ -117,10 +117,10 @@ MACRO lup_ecl_buf_x1
       RECT 29.57 0.31 29.83 1.79 ;
       RECT 88.25 0.31 88.51 1.79 ;
       RECT 111.45 0.31 111.71 1.79 ;
-      RECT 56.88 1.34 57.78 1.8 ;
-      RECT 71.4 1.34 72.38 1.8 ;
       RECT 42.1 1.05 43.06 1.85 ;
       RECT 43.3 1.05 44.2 1.85 ;
+      RECT 56.88 1.29 57.78 1.85 ;
+      RECT 71.4 1.29 72.38 1.85 ;
       RECT 72.8 1.05 73.7 1.85 ;
       RECT 73.94 1.05 74.9 1.85 ;
       RECT 0.57 1.79 41.18 2.05 ;
@@ -236,58 +236,58 @@ MACRO lup_ecl_buf_x1
       RECT 41.9 1.595 42.83 1.75 ;
       RECT 74.49 1.595 76.18 1.75 ;
       RECT 71.53 1.715 72.13 3.005 ;
+      RECT 103.06 2.825 106.255 3.005 ;
       RECT 70.6 2.745 71.21 3.035 ;
+      RECT 11.825 2.825 15.02 3.175 ;
+      RECT 103.06 3.005 106.385 3.175 ;
       RECT 71.52 3.005 72.13 3.295 ;
-      RECT 105.775 3.005 106.385 3.295 ;
+      RECT 105.775 3.175 106.385 3.295 ;
       RECT 30.6 2.7 32.6 3.3 ;
       RECT 85.48 2.7 87.48 3.3 ;
+      RECT 11.825 3.175 12.175 3.425 ;
       RECT 70.605 3.035 71.205 3.425 ;
+      RECT 14.67 3.175 15.02 3.515 ;
       RECT 32 3.3 32.6 3.515 ;
       RECT 85.48 3.3 86.08 3.515 ;
+      RECT 103.06 3.175 103.41 3.515 ;
       RECT 2.815 3.515 3.425 3.52 ;
-      RECT 11.695 3.425 12.305 3.52 ;
-      RECT 14.54 3.515 15.15 3.52 ;
       RECT 20.3 3.515 20.5 3.52 ;
       RECT 27.26 3.515 27.46 3.52 ;
       RECT 90.62 3.515 90.82 3.52 ;
       RECT 97.58 3.515 97.78 3.52 ;
-      RECT 102.93 3.515 103.54 3.52 ;
-      RECT 105.94 3.295 106.22 3.52 ;
       RECT 114.655 3.515 115.265 3.52 ;
-      RECT 11.695 3.52 15.15 3.715 ;
+      RECT 11.695 3.425 12.305 3.715 ;
       RECT 70.6 3.425 71.21 3.715 ;
       RECT 1.06 3.52 3.425 3.8 ;
-      RECT 11.86 3.715 15.15 3.8 ;
       RECT 18.1 3.52 20.5 3.8 ;
       RECT 27.26 3.52 28.54 3.8 ;
       RECT 89.54 3.52 90.82 3.8 ;
       RECT 97.58 3.52 99.98 3.8 ;
-      RECT 102.93 3.52 106.22 3.8 ;
       RECT 114.655 3.52 117.02 3.8 ;
       RECT 2.815 3.8 3.425 3.805 ;
       RECT 9.74 3.8 9.94 3.805 ;
-      RECT 14.54 3.8 15.15 3.805 ;
+      RECT 14.54 3.515 15.15 3.805 ;
       RECT 20.3 3.8 20.5 3.805 ;
       RECT 27.26 3.8 27.46 3.805 ;
       RECT 32 3.515 32.61 3.805 ;
       RECT 85.47 3.515 86.08 3.805 ;
       RECT 90.62 3.8 90.82 3.805 ;
       RECT 97.58 3.8 97.78 3.805 ;
-      RECT 102.93 3.8 103.54 3.805 ;
+      RECT 102.93 3.515 103.54 3.805 ;
       RECT 108.14 3.8 108.34 3.805 ;
       RECT 114.655 3.8 115.265 3.805 ;
       RECT 31.675 4.015 39.075 4.5 ;
       RECT 41.9 1.75 42.5 4.5 ;
       RECT 75.58 1.75 76.18 4.5 ;
       RECT 79.005 4.015 86.405 4.5 ;
+      RECT 8.475 4.015 10.325 4.625 ;
+      RECT 11.825 3.715 12.175 4.625 ;
       RECT 25.875 4.015 27.725 4.625 ;
       RECT 90.355 4.015 92.205 4.625 ;
-      RECT 8.475 4.015 10.325 4.66 ;
-      RECT 11.86 3.8 12.14 4.66 ;
-      RECT 105.94 3.8 106.22 4.66 ;
-      RECT 107.755 4.015 109.605 4.66 ;
-      RECT 8.475 4.66 12.14 4.94 ;
-      RECT 105.94 4.66 109.605 4.94 ;
+      RECT 105.905 3.295 106.255 4.625 ;
+      RECT 107.755 4.015 109.605 4.625 ;
+      RECT 8.475 4.625 12.175 4.975 ;
+      RECT 105.905 4.625 109.605 4.975 ;
       RECT 31.675 4.5 42.5 5.1 ;
       RECT 75.58 4.5 86.405 5.1 ;
       RECT 24.825 4.625 27.725 5.375 ;
@@ -295,7 +295,7 @@ MACRO lup_ecl_buf_x1
       RECT 31.675 5.1 39.075 5.4 ;
       RECT 79.005 5.1 86.405 5.4 ;
       RECT 2.675 4.015 4.525 5.57 ;
-      RECT 8.475 4.94 10.325 5.57 ;
+      RECT 8.475 4.975 10.325 5.57 ;
       RECT 14.275 4.015 16.125 5.57 ;
       RECT 20.075 4.015 21.925 5.57 ;
       RECT 25.875 5.375 27.725 5.57 ;
@@ -306,7 +306,7 @@ MACRO lup_ecl_buf_x1
       RECT 90.355 5.375 92.205 5.57 ;
       RECT 96.155 4.015 98.005 5.57 ;
       RECT 101.955 4.015 103.805 5.57 ;
-      RECT 107.755 4.94 109.605 5.57 ;
+      RECT 107.755 4.975 109.605 5.57 ;
       RECT 113.555 4.015 115.405 5.57 ;
       RECT 3.93 5.57 4.23 5.78 ;
       RECT 113.65 5.57 113.95 5.78 ;

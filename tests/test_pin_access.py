@@ -646,7 +646,8 @@ class Bench(unittest.TestCase):
     def test_layout_of_the_library_is_read(self):
         drawn, skipped = bench.drawn_cells(ROOT / "signoff" / "lupeck.toml")
         self.assertIn("lup_term100", drawn)
-        self.assertIn("lup_ecl_buf_x1", skipped)
+        self.assertIn("lup_ecl_buf_x1", drawn)
+        self.assertIn("lup_apd_buf_x1", skipped)
 
 
 class AgreesWithLupgen(unittest.TestCase):

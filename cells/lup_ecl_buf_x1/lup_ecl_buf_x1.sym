@@ -43,8 +43,7 @@ strap LSC Metal2 0.30 4.08,5.30 4.08,5.93 9.085,5.93
 via LSC Metal1 Metal2 8.88,5.93 array 2 1
 via A Metal1 Metal2 9.84,3.66
 pin A Metal2 9.74,2.70 9.94,3.80 input
-strap SA Metal2 0.28 10.08,4.80 12.00,4.80 12.00,3.43
-strap SA Metal2 0.28 12.00,3.66 15.05,3.66
+strap SA Metal2 0.35 10.08,4.80 12.00,4.80 12.00,3.00 14.845,3.00 14.845,3.66
 via SA Metal1 Metal2 14.64,3.66 array 2 1
 via SA Metal2 Metal3 11.795,3.57 array 2 1
 strap SA Metal3 0.20 11.795,3.57 71.11,3.57
@@ -111,14 +110,13 @@ strap LSCN Metal2 0.30 113.80,5.30 113.80,5.93 108.995,5.93
 via LSCN Metal1 Metal2 108.79,5.93 array 2 1
 via A_N Metal1 Metal2 108.24,3.66
 pin A_N Metal2 108.14,2.70 108.34,3.80 input
-strap SAN Metal2 0.28 108.00,4.80 106.08,4.80 106.08,3.01
-strap SAN Metal2 0.28 106.08,3.66 103.03,3.66
+strap SAN Metal2 0.35 108.00,4.80 106.08,4.80 106.08,3.00 103.235,3.00 103.235,3.66
 via SAN Metal1 Metal2 103.03,3.66 array 2 1
 via SAN Metal2 Metal3 105.875,3.15 array 2 1
 strap SAN Metal3 0.20 106.285,3.15 71.62,3.15
 via SAN Metal2 Metal3 71.62,3.15 array 2 1
 strap SAN Metal2 0.60 71.83,3.15 71.83,1.57
-strap SAN Metal1 0.46 71.40,1.57 72.38,1.57
+strap SAN Metal1 0.56 71.40,1.57 72.38,1.57
 via SAN Metal1 Metal2 71.62,1.57 array 2 1
 
 # CASCODE CHAIN, RIGHT
@@ -193,7 +191,7 @@ via VCS Metal2 Metal3 55.57,1.47
 via VEE Metal1 Metal2 56.55,4.34 array 1 4
 strap VEE Metal1 0.56 56.40,2.89 57.30,2.89
 via VEE Metal1 Metal2 56.55,2.89 array 2 1
-strap VEE Metal1 0.46 56.88,1.57 57.78,1.57
+strap VEE Metal1 0.56 56.88,1.57 57.78,1.57
 via VEE Metal1 Metal2 57.03,1.57 array 2 1
 strap VEE Metal2 1.20 56.80,5.80 56.80,0.20
 via VEE Metal2 Metal3 56.39,0.35 array 3 2

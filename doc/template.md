@@ -79,7 +79,7 @@ Two things hold only because a filler is never placed alone:
 
 ## Tap policy
 
-Every HBT sits in a ptap ring with contacts on all four sides, tied to VSS, so the rows need no tap cells. The npn13G2 PCell already draws its substrate-tie ring of Activ and pSD (0.50 um wide). The cell adds Cont and Metal1 on it. Passive devices are surrounded by a ring that lupgen draws (`ring` in the symbolic layout).
+Every HBT sits in a ptap ring with contacts on all four sides, tied to VSS, so the rows need no tap cells. The npn13G2 PCell already draws its substrate-tie ring of Activ and pSD (0.50 um wide). The cell adds Cont and Metal1 on it (`tie` in the symbolic layout). Columns 5.80 um apart share one side of their ties, Activ, contacts and Metal1 alike, and lup_ecl_buf_x1 places its HBTs so. Passive devices are surrounded by a ring that lupgen draws (`ring` in the symbolic layout).
 
 | item | value |
 |---|---|
