@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -11,6 +12,14 @@ sys.path.insert(0, str(ROOT / "study" / "apd"))
 import sweep
 
 KIT = "ihp-sg13g2"
+
+
+def load(name, path):
+    """A module of the project that is not on the import path, such as a KLayout script."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def pdk_root():

@@ -1,5 +1,4 @@
 import contextlib
-import importlib.util
 import io
 import json
 import os
@@ -12,14 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kit import ROOT, pdk_root
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from kit import ROOT, load, pdk_root
 
 
 access = load("klayout_pin_access", ROOT / "klayout" / "pin_access.py")

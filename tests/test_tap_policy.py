@@ -1,5 +1,4 @@
 import contextlib
-import importlib.util
 import io
 import shutil
 import subprocess
@@ -10,14 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kit import ROOT, pdk_root
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from kit import ROOT, load, pdk_root
 
 
 taps = load("klayout_tap_policy", ROOT / "klayout" / "tap_policy.py")

@@ -54,7 +54,8 @@ via SA Metal1 Metal2 70.70,2.89 array 2 1
 
 # CASCODE CHAIN
 # Each collector leaves its bar through four cuts; the Metal2 between stacked cuts keeps 0.24 um
-# from the wide emitter plate below.
+# from the wide emitter plate below. The base taps are straps rather than routed: the two bases on
+# VBB or VCAS together peak at 0.5 to 0.7 mA on the edges, over the 0.36 mA of a router wire.
 via MN Metal1 Metal3 14.59,5.93 array 4 1
 strap MN Metal2 0.75 14.445,6.205 15.965,6.205
 strap MN Metal3 0.80 14.59,5.93 20.975,5.93
