@@ -21,7 +21,7 @@ Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with klayout, ng
 | `signoff/` | the configuration, the locked specification and the pending list |
 | `study/` | short simulations and counts behind the plan's numbers; `study/apd/` holds the APD study's candidates and the scripts that make its tables |
 | `tests/` | our own tests; their inputs in `tests/cases/`, and in `tests/faults/` the planted bugs that signoff applies to a copy |
-| `doc/` | the template, the symbolic format, pin access, current density, the design review and the APD study |
+| `doc/` | the template, the symbolic format, pin access, current density, the layout of lup_ecl_buf_x1, the design review and the APD study |
 
 ## Sign-off
 
