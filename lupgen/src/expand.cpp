@@ -53,7 +53,9 @@ class Expander {
   std::vector<Pad> pads;
   std::map<std::string, Rect> device_boxes;
   std::map<std::string, std::pair<Transform, const DeviceData*>> device_places;
-  std::set<std::pair<Length, Length>> contacts_placed;  // shared by rings and ties, so coincident sides get one
+  // shared by rings and ties, so coincident sides of one net get one contact; another net's contact at
+  // the same spot is still drawn, and the checks report the short
+  std::set<std::tuple<Length, Length, std::string>> contacts_placed;
   std::set<std::string> tied;
 
   void add(const std::string& layer, const std::string& net, const Rect& rect, Kind kind,
@@ -415,7 +417,7 @@ void Expander::outline_contacts(const Rect& centre_line, Length activ_width, Len
       Point centre{a.x + (b.x > a.x ? offset : b.x < a.x ? -offset : 0),
                    a.y + (b.y > a.y ? offset : b.y < a.y ? -offset : 0)};
       side.centres.push_back(centre);
-      if (contacts_placed.insert({centre.x, centre.y}).second) {
+      if (contacts_placed.insert({centre.x, centre.y, net}).second) {
         add("Cont.drawing", net,
             make_rect(centre.x - size / 2, centre.y - size / 2, centre.x + size / 2, centre.y + size / 2),
             Kind::cut, origin, false);

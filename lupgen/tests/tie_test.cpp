@@ -53,6 +53,13 @@ BOOST_AUTO_TEST_CASE(contacts_on_every_side_and_shared_side_once) {
   BOOST_TEST(ties == 2u);
 }
 
+BOOST_AUTO_TEST_CASE(shared_side_of_two_nets_is_a_short) {
+  const Outcome outcome = build_case(small_kit(), "tie_two_nets.sym");
+  BOOST_TEST(!outcome.passed);
+  BOOST_TEST(outcome.text.find("short between nets VSS and SUB") != std::string::npos, outcome.text);
+  BOOST_TEST(outcome.text.find("0 apart, below Cnt_b") != std::string::npos, outcome.text);
+}
+
 BOOST_AUTO_TEST_CASE(refused_on_a_device_without_tie) {
   const Outcome outcome = build_case(small_kit(), "tie_resistor.sym");
   BOOST_TEST(!outcome.passed);
