@@ -233,11 +233,15 @@ def side_failures(frame, contacts, metal1, nets, pitch, enclosure):
         if len(covered) < len(inside):
             failures.append(where + "%d of %d contacts without Metal1 over them" % (len(inside) - len(covered), len(inside)))
 
-        wrong = {}
+        wrong, unread = {}, 0
         for contact in covered:
             found = nets.metal1_labels(contact.center())
-            if found is not None and found[1] != {TIE_NET}:
+            if found is None:
+                unread += 1
+            elif found[1] != {TIE_NET}:
                 wrong[found[0]] = found[1]
+        if unread:
+            failures.append(where + "%d of %d contacts on Metal1 whose net could not be traced" % (unread, len(covered)))
         if wrong:
             texts = sorted(net_text(labels) for labels in wrong.values())
             failures.append(where + "Metal1 on %s, not %s" % (" and ".join(texts), TIE_NET))

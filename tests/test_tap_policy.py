@@ -222,6 +222,22 @@ class Policy(unittest.TestCase):
         self.assertEqual(failures, ["ring at (2.00, 2.00), %s side: Metal1 on net VCC, not VSS" % side
                                     for side in SIDES])
 
+    def test_contact_whose_net_cannot_be_traced_fails(self):
+        """A net probe that finds nothing under a covered contact must fail the side, never pass it."""
+        case = Case()
+        outer, inner = case.ring(2.00, 2.00, 8.00, 7.00)
+        left, bottom, right, top = case.tap(outer, inner)
+        case.to_rail(5000, bottom, rail=0)
+        original = taps.Nets.metal1_labels
+        taps.Nets.metal1_labels = lambda nets, point: None
+        try:
+            failures = self.failures(case)
+        finally:
+            taps.Nets.metal1_labels = original
+        self.assertEqual(len(failures), 4)
+        for failure in failures:
+            self.assertIn("contacts on Metal1 whose net could not be traced", failure)
+
     def test_ring_on_vss_through_metal2_passes(self):
         case = Case()
         outer, inner = case.ring(2.00, 2.00, 8.00, 7.00)
