@@ -10,8 +10,6 @@ vse vcc vcc_se 0
 vvss vss 0 0
 vvee vee 0 0
 xbias vcc 0 vcs vcas vbb vr lup_bias_ideal
-* a first guess for VCS: without it ngspice found no operating point at fast, 125 C, 3.135 V
-.nodeset v(vcs)=0.5
 
 * STIMULUS, one rise at 2 ns and one fall at 5 ns
 vctl ctl 0 pulse(-1 1 2n 20p 20p 3n 100n)
