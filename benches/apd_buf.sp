@@ -28,17 +28,20 @@ xse s vbb y y_n vcc_se vss vee vcs vcas vbb vr lup_apd_buf_x1
 cy y 0 {cload}
 cyn y_n 0 {cload}
 
+* VR REGULATOR
+* A stage that returns Q2 to VR adds the regulator's standing current per cell to its supply.
+.param vr_share=0
+.csparam vr_share={vr_share}
+
 .control
 set num_threads=1
-* the VR regulator's standing current, shared by the cells on one bias cell
-let vr_share = 6e-6
 
 * DEVICE LISTS
-set vce_c = ( xdut.lsc xdut.lscn vcc_dut vcc_dut xdut.mn xdut.mp xdut.cn xdut.cp xdut.ln xdut.lp xdut.c1 z xdut.b vcc_dut xdut.lscn xdut.c1n z_n xdut.bn vcc_dut xdut.lsc xse.lsc xse.lscn vcc_se vcc_se xse.mn xse.mp xse.cn xse.cp xse.ln xse.lp xse.c1 y xse.b vcc_se xse.lscn xse.c1n y_n xse.bn vcc_se xse.lsc )
-set vce_e = ( xdut.sa xdut.san xdut.lsc xdut.lscn xdut.tail xdut.tail xdut.mn xdut.mp xdut.cn xdut.cp z vr vr xdut.b xdut.k z_n vr vr xdut.bn xdut.kn xse.sa xse.san xse.lsc xse.lscn xse.tail xse.tail xse.mn xse.mp xse.cn xse.cp y vr vr xse.b xse.k y_n vr vr xse.bn xse.kn )
+set vce_c = ( xdut.lsc xdut.lscn vcc_dut vcc_dut xdut.mn xdut.mp xdut.cn xdut.cp xdut.ln xdut.lp xdut.ref xdut.s1 xdut.c1 z xdut.cz xdut.x xdut.b xdut.czn xdut.lscn xdut.c1n z_n xdut.czn xdut.xn xdut.bn xdut.cz xdut.lsc xse.lsc xse.lscn vcc_se vcc_se xse.mn xse.mp xse.cn xse.cp xse.ln xse.lp xse.ref xse.s1 xse.c1 y xse.cz xse.x xse.b xse.czn xse.lscn xse.c1n y_n xse.czn xse.xn xse.bn xse.cz xse.lsc )
+set vce_e = ( xdut.sa xdut.san xdut.lsc xdut.lscn xdut.tail xdut.tail xdut.mn xdut.mp xdut.cn xdut.cp xdut.s1 vee z xdut.cz xdut.x vee vee xdut.b xdut.k z_n xdut.czn xdut.xn vee vee xdut.bn xdut.kn xse.sa xse.san xse.lsc xse.lscn xse.tail xse.tail xse.mn xse.mp xse.cn xse.cp xse.s1 vee y xse.cz xse.x vee vee xse.b xse.k y_n xse.czn xse.xn vee vee xse.bn xse.kn )
 set mos_d = ( xdut.tail xdut.b xdut.bn xse.tail xse.b xse.bn )
 set mos_g = ( vcs xdut.g xdut.gn vcs xse.g xse.gn )
-set mos_s = ( xdut.ts vr vr xse.ts vr vr )
+set mos_s = ( xdut.ts vee vee xse.ts vee vee )
 set mos_b = ( vss vss vss vss vss vss )
 
 foreach load 20 100

@@ -23,10 +23,13 @@ czn z_n 0 100f
 cy y 0 100f
 cyn y_n 0 100f
 
+* VR REGULATOR
+* A stage that returns Q2 to VR adds the regulator's standing current per cell to its supply.
+.param vr_share=0
+.csparam vr_share={vr_share}
+
 .control
 set num_threads=1
-* the VR regulator's standing current, shared by the cells on one bias cell
-let vr_share = 6e-6
 save all @q.xapd.xqin.qnpn13g2[ie] @q.xapd.xqinn.qnpn13g2[ie] @q.xecl.xqin.qnpn13g2[ie] @q.xecl.xqinn.qnpn13g2[ie]
 tran 0.5p 18n 0 1p
 

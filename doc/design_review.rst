@@ -264,4 +264,28 @@ The plan was reviewed a third time after the APD study, by one reviewer who read
      - MN2 and MN2N have their source on VR and their bulk on VSS. On ``benches/apd_buf.sp`` with the stand-in, MN2's VDB reaches 2.62 V, its VGB 2.42 V and its VSB 1.91 V at fast, 125 C, 3.465 V, against 1.32 V for sg13_lv_nmos. The stress figures read only VGS, VGD and VDS, so apd_mos_stress gave 0.87 and no row saw it.
      - serious
      - Every MOS stress figure reads all six terminal pairs. The benches give the VSS of the cells under test a named node at 0 V, so that the bulk list made from the schematic can name it. With the bulk counted, apd_mos_stress is 1.57 to 1.98 over the combinations, and ecl_mos_stress rises to 0.95 (MT's VDB, 1.25 V at fast, 125 C, 3.465 V) and still meets its row. MN2 itself is left to the APD issue: it needs a bulk that follows its source (the kit's isolated p-well) or a device whose limits hold, and then the APD rows are run again. The same holds for any MOS of lup_bias_vcs on VR or VCAS.
-     - ``tests/test_benches.py``: ``MosStress`` puts each of the six pairs just over and just under 1.32 V, takes the larger of two devices in either order and drops the figure for a missing bulk, and ``Coverage`` compares every bench's device lists, bulk included, with its cell's schematic and shows that a device taken out of the lists is caught. Rows ``ecl_mos_stress`` and ``apd_mos_stress``. Open: ``lupeck:spec:apd_mos_stress``, ``lupeck:spec:apd_mos_stress/schematic``.
+     - ``tests/test_benches.py``: ``MosStress`` puts each of the six pairs just over and just under 1.32 V, takes the larger of two devices in either order and drops the figure for a missing bulk, and ``Coverage`` compares every bench's device lists, bulk included, with its cell's schematic and shows that a device taken out of the lists is caught. Rows ``ecl_mos_stress`` and ``apd_mos_stress``. The row study (``doc/row_study.md``, MN2) answers it: in the chosen stage MN2 sits on VEE, and ``apd_mos_stress/schematic`` is met at every point (signoff's run of ``benches/apd_buf.sp``); the isolated p-well of ``vr_grid`` was run on schematics only. Open: ``lupeck:spec:apd_mos_stress`` until the cell is drawn.
+   * - 28
+     - Q2's pulses return through the bias cell
+     - Eight APD buffers on one clock each send about 40 fC with a 2 mA peak into VR at every fall. A Metal4 tap is no source, so all of it returns through the stripes and the bias cell's strap to the regulator, which would need under 0.9 ohm and over 23 pF.
+     - serious
+     - The row study weighs a decoupled VR grid against a Q2 that returns into VEE through a cascode, and chooses the second: lup_apd_buf_x1 no longer uses VR.
+     - ``study/row/row.py`` runs N = 1 to 16 cells on one bias cell at every point of the locked rows (tables in ``doc/row_study.md``). ``tests/test_row.py``: ``StrapResistance``, ``SingleCell`` and ``CellCount``.
+   * - 29
+     - tail window against the plan's own allowances
+     - At slow, -40 C, 3.135 V with the complement input on VBB, IREF at -3 % and a 5 mV VEE difference bring the tail to about 898 uA, under the 900 uA floor.
+     - serious
+     - The replica's drain sits midway between the tail node's two levels, the VEE difference between a bias cell and its tails is bounded at 2 mV, and the tail rows run with IREF at 0.97 and 1.03 and the VEE offset applied. The row bench prints the VEE difference at the farthest cell (``vee_diff_mv``).
+     - Open: ``todo:cell:lup_bias_vcs``, ``lupeck:spec:bias_tail``.
+   * - 30
+     - base current drop on the narrow straps
+     - VBB and VCAS carry up to 5 uA of base current a cell on 0.20 um of Metal3. Eight APD buffers on one side drop 9.2 mV at the farthest, which takes its VBB error to -21.5 mV and shifts Q2's standby as a 9 mV VR offset would.
+     - moderate
+     - The count of cells per bias cell includes the strap drop, measured at the farthest cell, and the bias cell's requirements in ``doc/apd_study.md`` give the drop with the count.
+     - ``study/row/row.py``: figures ``vbb_drop_mv``, ``vcas_drop_mv``, ``vbb_error_mv`` and ``q2_static_ua`` at the farthest cell, N = 1 to 16, every point (``doc/row_study.md``).
+   * - 31
+     - characterisation over its 10 minute budget
+     - About 2,700 runs for release 1 at three corners, at 3.5 s a schematic run, is over 20 minutes on 8 cores before extraction makes each run slower.
+     - moderate
+     - Table points are batched into one run, the latch's bisection runs several copies at staggered offsets, and the table sizes follow a timed extracted run.
+     - Open: ``todo:char:liberty``.

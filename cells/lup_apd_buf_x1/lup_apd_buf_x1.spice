@@ -1,4 +1,5 @@
 * ECL buffer with the active-pull-down output stage, after the Electronics Letter "New ECL gate in BiFET process"
+* Q2 returns into VEE under a cascode and a diode; the VR port is kept for abutment and connects to nothing
 .subckt lup_apd_buf_x1 A A_N Z Z_N VCC VSS VEE VCS VCAS VBB VR
 
 * LEVEL SHIFT
@@ -27,36 +28,50 @@ XMT TAIL VCS TS VSS sg13_lv_nmos w=80e-6 l=0.5e-6 ng=8 m=1
 XRT1 TS RTM VSS rsil w=2e-6 l=14.3e-6 b=0 m=1
 XRT2 RTM VEE VSS rsil w=2e-6 l=14.3e-6 b=0 m=1
 
+* STANDBY REFERENCE AND CASCODE BASE
+* REF sits two VBEs above VEE for QCL and QCLN. CB is tapped off the same chain rather than taken
+* from VBB: VBB leaves Q2 about 1.33 V at 125 C and 3.465 V and near saturation at -40 C and 3.135 V,
+* while a fixed share of VCC - 2 VBE keeps QC and Q2 each between about 0.4 and 1.3 V.
+XRS1 VCC CB VSS rhigh w=0.5e-6 l=33e-6 b=0 m=1
+XRS2 CB REF VSS rhigh w=0.5e-6 l=27.5e-6 b=0 m=1
+XQS2 REF REF S1 VSS npn13G2 Nx=1
+XQS1 S1 S1 VEE VSS npn13G2 Nx=1
+XCB CB VEE cap_cmim w=5e-6 l=5e-6 m=1
+
 * OUTPUT Z
-* Q1 pulls up from LP; Q2 pulls down to VR. QCL on VCAS and the mirror diode QD hold Q2's base at its
-* standby current. QK, a second level-shift follower on A_N, kicks it through CC when Z must fall; QK
-* draws its current through the level shift's diode and bleed, whose pull-down resets CC on every edge.
-* MN2, fed through RF from Z_N, trims Q2 back once Z is low.
+* Z pulls down through QC and QE into Q2 on VEE. The bleed RB hangs on CZ so that QC is already
+* conducting when the kick comes, and it drifts less with temperature than a bleed on Z.
+* QCL takes its collector current from the opposite cascode, where VCC would exceed 1.4 V; its
+* refill after each falling kick then helps Z_N down.
 XQ1 C1 LP Z VSS npn13G2 Nx=1
 XRC VCC C1 VSS rppd w=2e-6 l=0.6e-6 b=0 m=1
-XRB Z VEE VSS rppd w=0.5e-6 l=46e-6 b=0 m=1
-XQ2 Z B VR VSS npn13G2 Nx=4
-XQD B B VR VSS npn13G2 Nx=1
-XQCL VCC VCAS B VSS npn13G2 Nx=1
+XQC Z CB CZ VSS npn13G2 Nx=2
+XQE CZ CZ X VSS npn13G2 Nx=2
+XRB CZ VEE VSS rppd w=0.5e-6 l=36e-6 b=0 m=1
+XQ2 X B VEE VSS npn13G2 Nx=4
+XQD B B VEE VSS npn13G2 Nx=1
+XQCL CZN REF B VSS npn13G2 Nx=1
 XQK LSCN A_N K VSS npn13G2 Nx=2
 XRK K SAN VSS rppd w=0.5e-6 l=1e-6 b=0 m=1
-XCC K B cap_cmim w=5.5e-6 l=5.5e-6 m=1
-XMN2 B G VR VSS sg13_lv_nmos w=0.5e-6 l=0.25e-6 ng=1 m=1
-XRF Z_N G VSS rhigh w=0.5e-6 l=42e-6 b=0 m=1
-XRG G VR VSS rhigh w=0.5e-6 l=63e-6 b=0 m=1
+XCC K B cap_cmim w=6e-6 l=6e-6 m=1
+XMN2 B G VEE VSS sg13_lv_nmos w=0.15e-6 l=1e-6 ng=1 m=1
+XRF Z_N G VSS rhigh w=0.5e-6 l=84e-6 b=0 m=1
+XRG G VEE VSS rhigh w=0.5e-6 l=60e-6 b=0 m=1
 
 * OUTPUT Z_N
 XQ1N C1N LN Z_N VSS npn13G2 Nx=1
 XRCN VCC C1N VSS rppd w=2e-6 l=0.6e-6 b=0 m=1
-XRBN Z_N VEE VSS rppd w=0.5e-6 l=46e-6 b=0 m=1
-XQ2N Z_N BN VR VSS npn13G2 Nx=4
-XQDN BN BN VR VSS npn13G2 Nx=1
-XQCLN VCC VCAS BN VSS npn13G2 Nx=1
+XQCN Z_N CB CZN VSS npn13G2 Nx=2
+XQEN CZN CZN XN VSS npn13G2 Nx=2
+XRBN CZN VEE VSS rppd w=0.5e-6 l=36e-6 b=0 m=1
+XQ2N XN BN VEE VSS npn13G2 Nx=4
+XQDN BN BN VEE VSS npn13G2 Nx=1
+XQCLN CZ REF BN VSS npn13G2 Nx=1
 XQKN LSC A KN VSS npn13G2 Nx=2
 XRKN KN SA VSS rppd w=0.5e-6 l=1e-6 b=0 m=1
-XCCN KN BN cap_cmim w=5.5e-6 l=5.5e-6 m=1
-XMN2N BN GN VR VSS sg13_lv_nmos w=0.5e-6 l=0.25e-6 ng=1 m=1
-XRFN Z GN VSS rhigh w=0.5e-6 l=42e-6 b=0 m=1
-XRGN GN VR VSS rhigh w=0.5e-6 l=63e-6 b=0 m=1
+XCCN KN BN cap_cmim w=6e-6 l=6e-6 m=1
+XMN2N BN GN VEE VSS sg13_lv_nmos w=0.15e-6 l=1e-6 ng=1 m=1
+XRFN Z GN VSS rhigh w=0.5e-6 l=84e-6 b=0 m=1
+XRGN GN VEE VSS rhigh w=0.5e-6 l=60e-6 b=0 m=1
 
 .ends lup_apd_buf_x1

@@ -31,6 +31,8 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 NPN = ("npn13g2",)
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVE = ("rppd", "rsil", "rhigh", "cap_cmim")
+# An isolbox is the junctions of an isolated p-well, reverse-biased by design; it has no MOS limits.
+ISOLATION = ("isolbox",)
 
 
 def joined_lines(text):
@@ -102,7 +104,7 @@ def device_lists(cell_text, name, bench):
                 lists["mos_g"].append(net(nodes[1]))
                 lists["mos_s"].append(net(nodes[2]))
                 lists["mos_b"].append(net(nodes[3]))
-            elif model.lower() not in PASSIVE:
+            elif model.lower() not in PASSIVE + ISOLATION:
                 # A device of another kind has limits of its own, which no bench list holds yet.
                 raise ValueError("%s: %s is a %s, which the device lists do not know" % (name, device, model))
     return ["set %s = ( %s )" % (key, " ".join(value)) for key, value in lists.items() if value]

@@ -13,14 +13,18 @@ HERE = Path(__file__).resolve().parent
 BENCHES = sweep.ROOT / "benches"
 
 # CANDIDATES
-# name, netlist, parameters the candidate needs from the bias stand-in, rounds
+# A stage that returns Q2 to VR pays 6 uA a cell of the regulator's standing current.
+SHARE = "6e-6"
+# name, netlist, parameters for the stand-in and the benches, rounds
 CANDIDATES = [
-    ("load_cap", HERE / "load_cap.spice", {"vr_kind": "1"}, "round 1"),
-    ("copy_mirror", HERE / "copy_mirror.spice", {}, "round 1"),
+    ("load_cap", HERE / "load_cap.spice", {"vr_kind": "1", "vr_share": SHARE}, "round 1"),
+    ("copy_mirror", HERE / "copy_mirror.spice", {"vr_share": SHARE}, "round 1"),
     ("vee_cascode", HERE / "vee_cascode.spice", {}, "rounds 1 to 3"),
-    ("follower_cap", HERE / "follower_cap.spice", {"vr_kind": "1"}, "round 2"),
-    ("clamp", HERE / "clamp.spice", {}, "round 3"),
-    ("clamp_fast", sweep.ROOT / "cells" / "lup_apd_buf_x1" / "lup_apd_buf_x1.spice", {}, "round 4"),
+    ("follower_cap", HERE / "follower_cap.spice", {"vr_kind": "1", "vr_share": SHARE}, "round 2"),
+    ("clamp", HERE / "clamp.spice", {"vr_share": SHARE}, "round 3"),
+    ("clamp_fast", HERE / "clamp_fast.spice", {"vr_share": SHARE}, "round 4"),
+    ("vr_grid", sweep.ROOT / "study" / "row" / "vr_grid.spice", {"vr_share": SHARE}, "round 5"),
+    ("vee_return", sweep.ROOT / "study" / "row" / "vee_return.spice", {}, "round 5"),
 ]
 
 # ROWS

@@ -1,0 +1,6 @@
+* One Nx=4 column and one rppd of 1 x 10 um, for the area count
+.param rl=10e-6
+.subckt lup_apd_buf_x1 A A_N Z Z_N VCC VSS VEE VCS VCAS VBB VR
+XQ2 Z B VR VSS npn13G2 Nx=4
+XR VCC Z VSS rppd w=1e-6 l={rl} b=0 m=1
+.ends lup_apd_buf_x1

@@ -1,0 +1,4 @@
+Row deck with a garbled cell count
+.param cells=eight
+* ROW
+.end

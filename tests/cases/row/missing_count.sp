@@ -1,0 +1,3 @@
+Row deck without a cell count
+* ROW
+.end

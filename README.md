@@ -19,9 +19,9 @@ Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, with klayout, ng
 | `benches/` | ngspice decks for the specification rows, `pin_access.py`, the bench that reads lupgen's pin-access reports, `current_density.py`, which holds a cell's straps, cuts and contacts to the current that its bench measures, and `bias_ideal.inc`, the bias stand-in until lup_bias_vcs exists |
 | `lef/` | committed LEF views, made by lupgen |
 | `signoff/` | the configuration, the locked specification and the pending list |
-| `study/` | short simulations and counts behind the plan's numbers; `study/apd/` holds the APD study's candidates and the scripts that make its tables |
+| `study/` | short simulations and counts behind the plan's numbers; `study/apd/` holds the APD study's candidates and the scripts that make its tables, `study/row/` the row bench, the row study's candidates and the area count |
 | `tests/` | our own tests; their inputs in `tests/cases/`, and in `tests/faults/` the planted bugs that signoff applies to a copy |
-| `doc/` | the template, the symbolic format, pin access, current density, the layout of lup_ecl_buf_x1, the design review and the APD study |
+| `doc/` | the template, the symbolic format, pin access, current density, the layout of lup_ecl_buf_x1, the design review, the APD study and the row study |
 
 ## Sign-off
 

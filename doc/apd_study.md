@@ -2,7 +2,9 @@
 
 The active-pull-down buffer lup_apd_buf_x1 is settled here at schematic level, together with its reference lup_ecl_buf_x1, the level that Q2 returns to and what lup_bias_vcs must deliver. Every figure below comes from the kit's models in ngspice, at the three corners and at the four combinations of -40 C and 125 C with 3.135 V and 3.465 V at each, with both buffers driven by a copy of lup_ecl_buf_x1. Bias comes from `benches/bias_ideal.inc`, ideal sources around replicas of the cells' own devices, until lup_bias_vcs exists.
 
-## The chosen output stage
+The row study (`doc/row_study.md`) later moved Q2's return into VEE, because in a row every pulse of the stage below returns through VR to the bias cell. lup_apd_buf_x1 now holds the row study's stage, vee_return. The stage described next, clamp_fast, is the one this study chose, and its netlist is kept in `study/apd/clamp_fast.spice`.
+
+## The study's output stage
 
 Both buffers share one tree: level-shift followers with diode-connected collector loads, the input pair, a cascode pair on VBB, a cascode pair on VCAS, 330 ohm rppd loads and a 1 mA sg13_lv_nmos tail. The APD buffer replaces each resistor-pulled follower with the stage below. Devices are named for output Z; output Z_N has the same devices with an N suffix and the load nodes swapped.
 
@@ -197,37 +199,27 @@ Netlist `cells/lup_apd_buf_x1/lup_apd_buf_x1.spice`, stand-in parameters: none.
 
 <!-- tables from study/apd/tables.py: end -->
 
-## Q2's return level
+## Q2's return
 
-| item | value |
-|---|---|
-| definition | VR = VCAS - 2 VBE of npn13G2 Nx=1 at a reference current of 7.5 uA x T / 300 K |
-| value | 1.49 V at tt; 1.17 V (slow, -40 C, 3.135 V) to 1.90 V (fast, 125 C, 3.465 V) |
-| tolerance | +-10 mV, the strap's drop included; at -20 mV the supply ratio reaches 0.7535 at slow, at +20 mV fall over rise reaches 1.34 at fast, 125 C, 3.135 V |
-| current per APD cell, static | 52 to 97 uA, sunk by VR |
-| current per APD cell, 1 GHz clock | 127 to 189 uA on average |
-| peak per APD cell | 1.0 to 1.8 mA, during a fall into 100 fF |
-| where made | lup_bias_vcs, by a shunt regulator with MIM decoupling, at most 6 uA of standing current a cell |
-| strap | Metal3, 1.0 um on track 5 (the former reserved band); every cell has the port VR |
-
-The figures come from `study/apd/bias_load.sp` and from `benches/apd_buf.sp` and `benches/apd_vs_ecl.sp` with the stand-in's `vr_offset` at -0.025, -0.02, +0.02 and +0.025 V, each run with `study/apd/sweep.py --extremes` at every point.
+The APD study returned Q2 to VR = VCAS - 2 VBE of npn13G2 Nx=1 at 7.5 uA x T / 300 K, 1.17 V (slow, -40 C, 3.135 V) to 1.90 V (fast, 125 C, 3.465 V), made in lup_bias_vcs and carried on the template's 1.0 um VR strap. One cell sank 52 to 97 uA from it at rest and 1.0 to 1.8 mA during each fall. In a row those pulses return through the strap to the regulator, and eight cells on one edge would need a regulator under 1 ohm or tens of pF (design review, finding 28). The row study (`doc/row_study.md`) therefore returns Q2 into VEE, through the cascode QC and the diode QE, with its standby set inside the cell. lup_apd_buf_x1 no longer connects to VR, and lup_bias_vcs no longer needs to make it. The cell's whole supply, 1.45 to 2.02 mA over all points, returns through VEE.
 
 ## Requirements for lup_bias_vcs
 
+These are for the row study's stage, with the bias cell in the middle of the cells that it feeds.
+
 | output | value | tolerance | load per cell | cells per bias cell |
 |---|---|---|---|---|
-| VCS | the gate voltage at which a replica tail (sg13_lv_nmos 80 / 0.5 um, 8 fingers, 100 ohm rsil source) carries 1.00 mA with its drain 0.10 V above its gate | +-0.7 % of the current; the cells' own spread over their drain range is -9.4 % to +8.5 % | MOS gates only | set by VEE's rise |
-| VCAS | VCC - 0.37 V | +-30 mV (locked row); at most 66 mV low keeps the off cascode under 1.4 V | 0.4 to 5.1 uA of base current | set by VEE's rise |
-| VBB | the output of a replica follower at 0.125 mA an emitter on a 330 ohm rppd load at half the tail current | +-20 mV against each buffer's outputs (locked rows) | 0.4 to 5.0 uA of base current | set by VEE's rise |
-| VR | as in the table above | +-10 mV at the farthest cell | 52 to 97 uA static, 127 to 189 uA under a 1 GHz clock, sunk, with pulses of 1.0 to 1.8 mA | one APD cell on each side, through less than about 5 ohm of strap |
+| VCS | the gate voltage at which a replica tail (sg13_lv_nmos 80 / 0.5 um, 8 fingers, 100 ohm rsil source) carries 1.00 mA with its drain 0.10 V above its gate | +-0.7 % of the current; the cells' own spread over their drain range is -9.4 % to +8.5 % | MOS gates only | bound by VEE's difference, which stays under 1.5 mV against the 2 mV bound (finding 29) at every count run |
+| VCAS | VCC - 0.37 V | +-30 mV at the bias cell (locked row); at most 66 mV low at any cell keeps the off cascode under 1.4 V | 0.42 to 4.97 uA of base current, the tree's two cascodes | eight, four on each side: 11.4 mV of strap drop at the farthest of four |
+| VBB | the output of a replica follower at 0.125 mA an emitter on a 330 ohm rppd load at half the tail current | +-20 mV against each buffer's outputs at the farthest cell (locked rows) | 0.42 to 4.97 uA of base current, the tree's two middle cascodes | eight, four on each side: the farthest of four sees -15.8 mV, of which 11.3 mV is strap drop |
 
-The VR strap limits the count, through its resistance more than its average drop. Its 1.0 um of Metal3 has about 0.09 ohm per um, and an APD cell is about 130 um long. The average drop across n cells on one side is about 1.1 n2 mV at a 1 GHz toggle, but Q2's pulse flows through the strap too: with 7.8 ohm in series (the nearest cell's middle at 125 C) fall over rise reached 1.285, and with 23.3 ohm (the second cell) 1.40, against 1.3 (design review, finding 19). So one bias cell feeds one APD cell on each side. The plan's VEE rule allows about as many.
+The loads come from `study/apd/bias_load.sp` on the new stage at every point, and the counts from `study/row/row.py` (tables vee_return and vee_return_taps in `doc/row_study.md`). The base current peaks at slow, 125 C, where the 0.20 um straps also have their highest resistance, 279 ohm over one 290 um cell. Four cells on one side drop about 11 mV at the farthest, eight cells 45 mV, so the count is set by VBB's 20 mV, not by Q2. VBB and VCAS on Metal4 taps every 40.32 um, like VCC and VEE, would lift that bound (vee_return_taps).
 
 The VCS tolerance is tight because the tail spends most of its window on its own drain range: the reference's tail runs from 906 uA (single-ended, slow, -40 C, 3.135 V) to 1085 uA (fast, 125 C, 3.465 V). A longer or cascoded tail would widen the margin but needs headroom that the cold, low-supply corner does not have.
 
 ## Comparison with the reference
 
-Delay is measured at 50 % of each output's own swing from the driving copy's matching output, the slower of the two outputs is given, and power is the static supply of both states averaged, the APD buffer's with its 6 uA share of the VR regulator. The two buffers have equal tail currents (equal_tail 0 % at every corner).
+Delay is measured at 50 % of each output's own swing from the driving copy's matching output, the slower of the two outputs is given, and power is the static supply of both states averaged. The two buffers have equal tail currents (equal_tail 0 % at every corner).
 
 <!-- comparison from study/apd/comparison.py: begin -->
 
@@ -248,8 +240,8 @@ Against the plan's goals: the reference is far under sg13g2_buf_16 (64 ps into 2
 
 ## Limits of this study
 
-- Bias is ideal, and the benches feed VR without the strap's resistance. Every row must be run again on lup_bias_vcs at its full load and through the strap.
-- Driven single-ended, the stage has no kick and falls on its bleed: fall over rise 5.7 to 9.7 into 100 fF (own row apd_fall_rise_se, missed). APD cells must be driven differentially until a stage meets that row.
+- Bias is ideal. Every row must be run again on lup_bias_vcs at its full load; the row study adds the straps.
+- Driven single-ended, the stage has no kick and falls on its bleed: fall over rise 5.7 to 9.7 into 100 fF for clamp_fast and 3.0 to 4.9 for vee_return (own row apd_fall_rise_se, missed). APD cells must be driven differentially until a stage meets that row.
 - The kick needs the opposite input to move with the output's fall. A latch, XOR or TDC tap does not have that, so those cells need their own study.
 - No mismatch, layout parasitics or the MIM's bottom plate were simulated.
 - The locked delay rows use isolated edges 3 ns apart; the own row apd_clock_delay_ratio adds the seventh cycle of the 1 GHz clock. Above 1 GHz the stage was run only at 5 GHz (`study/apd/clock_delay_5ghz.sp`), where it is slower than the reference.

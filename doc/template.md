@@ -46,14 +46,14 @@ Metal3 is shared out as follows.
 |---|---|
 | 0 to 2 | VEE strap |
 | 3 | VCS |
-| 4 to 6 | VR, the APD pull-down return level |
+| 4 to 6 | VR strap, laid for the APD pull-down return and unused since the row study |
 | 7 to 17 | free for signals |
 | 18 | VBB |
 | 19 | VCAS |
 | 20 | free for signals |
 | 21 to 23 | VCC strap |
 
-The VR strap is 1.0 um wide, centred on track 5, so it keeps the wide-metal space of 0.24 um to VCS and to a wire on track 7. It carries the return level of Q2 in every APD output stage, VR = VCAS - 2 VBE, made and held by lup_bias_vcs (the APD study gives its value, tolerance and load). Cells without an APD output still carry the strap and have the VR port, so that any cell can sit beside any other.
+The VR strap is 1.0 um wide, centred on track 5, so it keeps the wide-metal space of 0.24 um to VCS and to a wire on track 7. It was laid for the return level of Q2. The row study (`doc/row_study.md`) returns Q2 into VEE instead, so no cell uses VR now; the strap and the VR port stay in every cell until a design review frees tracks 4 to 6, so that any cell can still sit beside any other.
 
 ## Wells, implants and edges
 
