@@ -270,7 +270,7 @@ The plan was reviewed a third time after the APD study, by one reviewer who read
      - Eight APD buffers on one clock each send about 40 fC with a 2 mA peak into VR at every fall. A Metal4 tap is no source, so all of it returns through the stripes and the bias cell's strap to the regulator, which would need under 0.9 ohm and over 23 pF.
      - serious
      - The row study weighs a decoupled VR grid against a Q2 that returns into VEE through a cascode, and chooses the second: lup_apd_buf_x1 no longer uses VR.
-     - ``study/row/row.py`` runs N = 1 to 16 cells on one bias cell at every point of the locked rows (tables in ``doc/row_study.md``). ``tests/test_row.py``: ``StrapResistance``, ``SingleCell`` and ``CellCount``.
+     - ``study/row/row.py`` runs 1 to 16 cells on one bias cell at every point of the locked rows (tables in ``doc/row_study.md``). On the VR grid fall over rise at the farthest cell reaches 1.3 past four cells with 1.5 pF over each cell, past eight with 20 pF more at the bias cell; returned into VEE it stays at 1.13 to 1.16 up to sixteen. ``tests/test_row.py``: ``StrapResistance``, ``SingleCell`` and ``CellCount``.
    * - 29
      - tail window against the plan's own allowances
      - At slow, -40 C, 3.135 V with the complement input on VBB, IREF at -3 % and a 5 mV VEE difference bring the tail to about 898 uA, under the 900 uA floor.
@@ -282,7 +282,7 @@ The plan was reviewed a third time after the APD study, by one reviewer who read
      - VBB and VCAS carry up to 5 uA of base current a cell on 0.20 um of Metal3. Eight APD buffers on one side drop 9.2 mV at the farthest, which takes its VBB error to -21.5 mV and shifts Q2's standby as a 9 mV VR offset would.
      - moderate
      - The count of cells per bias cell includes the strap drop, measured at the farthest cell, and the bias cell's requirements in ``doc/apd_study.md`` give the drop with the count.
-     - ``study/row/row.py``: figures ``vbb_drop_mv``, ``vcas_drop_mv``, ``vbb_error_mv`` and ``q2_static_ua`` at the farthest cell, N = 1 to 16, every point (``doc/row_study.md``).
+     - ``study/row/row.py``: figures ``vbb_drop_mv``, ``vcas_drop_mv``, ``vbb_error_mv`` and ``q2_static_ua`` at the farthest cell, 1 to 16 cells, every point (``doc/row_study.md``). With the chosen stage and no taps VBB's error is -15.8 mV at the farthest of four cells and -46.6 mV of eight (slow, 125 C), so a bias cell in the middle feeds four a side; with VBB and VCAS on Metal4 taps sixteen stay within 14.6 mV. ``tests/test_row.py``, ``SingleCell``: VBB's drop at one cell against its base current times the strap.
    * - 31
      - characterisation over its 10 minute budget
      - About 2,700 runs for release 1 at three corners, at 3.5 s a schematic run, is over 20 minutes on 8 cores before extraction makes each run slower.

@@ -129,7 +129,7 @@ def main():
             continue
         results = measure(netlist, params, args.jobs)
         given = ", ".join("%s = %s" % item for item in params.items()) or "none"
-        sections.append("#### %s (%s)\n\nNetlist `%s`, stand-in parameters: %s.\n\n%s\n"
+        sections.append("#### %s (%s)\n\nNetlist `%s`, parameters of the stand-in and benches: %s.\n\n%s\n"
                         % (name, rounds, netlist.relative_to(sweep.ROOT), given, table(results)))
     text = "\n".join(sections)
 

@@ -59,7 +59,9 @@ Every candidate keeps the tree and differs only in the output stage. All were ru
 | vee_cascode | 1 to 3 | as clamp, clamp referred to a local two-VBE stack | VEE through a cascode on VBB and a 2 kohm resistor bypassed by 1.35 pF of MIM | meets every row, with MN2 doing almost nothing and 900 um2 of MIM |
 | follower_cap | 2 | cap driven from the follower QK | VR = VCC - 1.7 V | fall over rise 1.298 at slow only with a cap that takes Q1's VCE to 1.404 V at -40 C, 3.465 V |
 | clamp | 3 | cap from the follower QK on the opposite load node, Q2's base held from below by QCL on VCAS | VR = VCAS - 2 VBE | meets every row on isolated edges; under a 1 GHz clock the delay ratio is 1.5 to 2.2 |
-| clamp_fast | 4 | the chosen stage: as clamp, with the kick from a second level-shift follower on the opposite input | VR = VCAS - 2 VBE | meets every row at every point, and the clock delay ratio (0.74 to 0.86) |
+| clamp_fast | 4 | this study's choice: as clamp, with the kick from a second level-shift follower on the opposite input | VR = VCAS - 2 VBE | meets every row at every point, and the clock delay ratio (0.74 to 0.86), but MN2's bulk is over its limit |
+| vr_grid | 5 | as clamp_fast, with MN2 in an isolated p-well on VR | VR = VCAS - 2 VBE | meets every row on one cell; four cells on one regulator |
+| vee_return | 5 | as clamp_fast, with Q2's standby set in the cell | VEE, through a cascode and a diode | meets every row on one cell, eight cells a bias cell; the row study's choice |
 
 Round 1 tried the three families that the issue names. copy_mirror is the Letter's source taken literally: a copy pair switches a fifth of the tail current, MN2 (gated through RF from the output) passes it while the output is high, and an sg13_lv_pmos mirror turns it round into Q2's mirror diode. It meets every static row, but the current crosses MN2's common source, the PMOS mirror and Q2's base before Q2 pulls, so at tt Q2 peaks at 0.46 mA about 140 ps after the edge while the output falls on its bleed alone; no sizing in three rounds brought the fall under about 72 ps. load_cap put the coupling cap straight on the opposite load node. With Q2's standby near 0.12 mA it met fall over rise at tt but drew 0.80 of the reference's supply; with a 25 uA standby the supply ratio fell to 0.69 but the rise slowed to 26 ps against the reference's 16 ps, because the cap loaded the tree. vee_cascode asked whether Q2 could work without a new strap. With Q2's emitter on VEE its VCE reached 2.05 V, and a diode return failed the vbb_error and supply rows. A resistor return bypassed by 1.35 pF of MIM met every row (supply ratio 0.7415, delay ratio 0.97, fall over rise 1.22 at slow), but its MIM alone is about 900 um2 a cell, its clamp draws its collector current from the VBB strap, and MN2 changes Q2's standby by only 5 %.
 
@@ -69,7 +71,9 @@ Round 3, clamp, holds B from below with QCL on VCAS against VR = VCAS - 2 VBE, a
 
 Round 4, clamp_fast, takes the kick from a second follower on the opposite input, whose pull-down returns to that input's level-shift node, so the level shift's bleed resets CC on every edge without new current. With QK at Nx=2 (it carries about 1 mA while it kicks) it meets every row at every point with wider margins than clamp, and its mean delay on the clock is 0.74 to 0.86 of the reference's. It is the choice: it needs no large MIM, its MN2 has a measured role, and it keeps its speed under a clock. It costs the VR strap and a regulator in lup_bias_vcs. At a 5 GHz clock it is still slower than the reference at tt and slow (delay ratio 1.10 and 1.31 into 100 fF, 1.14 and 1.35 into 20 fF), because after each rise QCL refills B only logarithmically and MN2's gate averages Z_N at that rate.
 
-No candidate needed a thick-oxide device by apd_mos_stress as it was then taken, over VGS, VGD and VDS only (at most 0.87, set by the tail at fast, 125 C, 3.465 V). The figure now reads all six terminal pairs, and clamp_fast misses it at every combination (1.57 to 1.98), because MN2 and MN2N have their bulk on VSS and their source on VR (design review, finding 27). The tables below still give the three-pair figure.
+Round 5 is the row study's (`doc/row_study.md`), which gives both stages in full.
+
+No candidate needed a thick-oxide device by apd_mos_stress as it was then taken, over VGS, VGD and VDS only (at most 0.87, set by the tail at fast, 125 C, 3.465 V). The figure now reads all six terminal pairs, and the tables below give it so: every candidate of rounds 1 to 4 misses it at every point, clamp_fast by 1.57 to 1.98, because its MOS sit with their bulk on VSS far below their source (design review, finding 27). The two stages of the row study, round 5, meet it.
 
 ## Tables
 
@@ -79,123 +83,163 @@ Each table gives, for one candidate, the worst value of every locked APD row and
 
 #### load_cap (round 1)
 
-Netlist `study/apd/load_cap.spice`, stand-in parameters: vr_kind = 1.
+Netlist `study/apd/load_cap.spice`, parameters of the stand-in and benches: vr_kind = 1, vr_share = 6e-6.
 
 | point | apd_swing | apd_vce | apd_tail | apd_q2_static | apd_pulldown_ratio | apd_fall_rise | equal_tail | apd_supply_ratio | apd_delay_ratio | apd_clock_delay_ratio | apd_mos_stress | apd_tail_se | apd_swing_se | apd_vbb_error | apd_fall_rise_se |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 328.3 | 1.268 | 1024 | 27.7 | 30.64 | 1.07 | 0 | 0.6862 | **1.108** | **1.989** | 0.5618 | 998.1 | 313.7 | 5.184 | 1.124 |
-| tt -40 C 3.135 V |  | 1.317 | 962.9 | 22.5 | 41.15 | 0.9508 |  |  |  |  | 0.6419 | 923.9 | 297.4 | -5.004 | 1.1 |
-| tt -40 C 3.465 V |  | 1.339 | 1027 | 22.7 | 44.77 | 0.961 |  |  |  |  | 0.6565 | 998.2 | 322.2 | 4.91 | 1.054 |
-| tt +125 C 3.135 V |  | 1.165 | 1032 | 36.97 | 18.65 | 1.195 |  |  |  |  | 0.5881 | 1012 | 300.3 | 9.056 | 1.173 |
-| tt +125 C 3.465 V |  | 1.181 | 1067 | 37.43 | 19.61 | 1.202 |  |  |  |  | 0.8232 | 1051 | 314.3 | 13.7 | 1.165 |
-| slow | 346 | 1.194 | 1017 | 30.02 | 21.68 | 1.209 | 0 | 0.7111 | **1.182** | **2.097** | 0.5507 | 995.3 | 318.6 | 4.457 | 1.174 |
-| slow -40 C 3.135 V |  | 1.338 | 949 | 18.15 | 49.16 | 0.9564 |  |  |  |  | 0.6649 | 906.3 | 314.4 | -9.026 | 1.077 |
-| slow -40 C 3.465 V |  | 1.345 | 1011 | 18.17 | 53.77 | 0.9656 |  |  |  |  | 0.6689 | 980.8 | 341.3 | 1.443 | 1.047 |
-| slow +125 C 3.465 V |  | 1.203 | 1051 | 30.37 | 22.83 | 1.211 |  |  |  |  | 0.7854 | 1034 | 333.5 | 9.341 | 1.166 |
-| fast | 313 | 1.337 | 1045 | 29.8 | 35.58 | 0.9558 | 0 | 0.6669 | **1.057** | **1.682** | 0.6284 | 1017 | 303.1 | 8.121 | 1.079 |
-| fast -40 C 3.135 V |  | 1.3 | 977.7 | 29.32 | 32.89 | 0.9409 |  |  |  |  | 0.6062 | 941.1 | 279.7 | -1.451 | 1.143 |
-| fast +125 C 3.135 V |  | 1.151 | 1048 | 48.28 | 15.26 | 1.167 |  |  |  |  | 0.6197 | 1029 | 280.1 | 13.35 | 1.16 |
-| fast +125 C 3.465 V |  | 1.171 | 1085 | 48.89 | 16.02 | 1.181 |  |  |  |  | 0.8554 | 1070 | 293.1 | 17.69 | 1.154 |
+| tt | 335.4 | 1.265 | 1046 | 27.77 | 31.66 | 1.062 | **2.275** | 0.7051 | **1.084** | **1.978** | **1.897** | 1020 | 320.4 | 8.742 | 1.119 |
+| tt -40 C 3.135 V |  | 1.319 | 983.9 | 22.54 | 42.47 | 0.9438 |  |  |  |  | **1.754** | 944.1 | 303.9 | -1.599 | 1.093 |
+| tt -40 C 3.465 V |  | 1.338 | 1049 | 22.72 | 46.13 | 0.9539 |  |  |  |  | **2.005** | 1019 | 329 | 8.415 | 1.049 |
+| tt +125 C 3.135 V |  | 1.17 | 1054 | 37.05 | 19.28 | 1.188 |  |  |  |  | **1.846** | 1034 | 306.5 | 12.61 | 1.168 |
+| tt +125 C 3.465 V |  | 1.18 | 1090 | 37.51 | 20.27 | 1.194 |  |  |  |  | **2.093** | 1074 | 320.7 | 17.3 | 1.161 |
+| slow | 353 | 1.194 | 1037 | 30.08 | 22.4 | 1.201 | **2.123** | 0.728 | **1.16** | **2.091** | **1.84** | 1016 | 324.6 | 7.962 | 1.168 |
+| slow -40 C 3.135 V |  | 1.339 | 968.3 | 18.16 | 50.7 | 0.9497 |  |  |  |  | **1.759** | 924.8 | 320.7 | -5.687 | 1.07 |
+| slow -40 C 3.465 V |  | 1.349 | 1031 | 18.17 | 55.37 | 0.9593 |  |  |  |  | **2.01** | 1000 | 348.1 | 4.905 | 1.044 |
+| slow +125 C 3.465 V |  | 1.205 | 1072 | 30.43 | 23.56 | 1.204 |  |  |  |  | **2.087** | 1055 | 339.8 | 12.9 | 1.162 |
+| fast | 320 | 1.336 | 1068 | 29.87 | 36.69 | 0.9487 | **2.413** | 0.6877 | **1.032** | **1.667** | **2.001** | 1040 | 309.9 | 11.66 | 1.074 |
+| fast -40 C 3.135 V |  | 1.3 | 1002 | 29.39 | 34.03 | 0.9339 |  |  |  |  | **1.749** | 963.3 | 286.3 | 2.043 | 1.136 |
+| fast +125 C 3.135 V |  | 1.153 | 1073 | 48.4 | 15.8 | 1.16 |  |  |  |  | **1.85** | 1053 | 286.3 | 16.93 | 1.157 |
+| fast +125 C 3.465 V |  | 1.169 | **1109** | 49 | 16.59 | 1.174 |  |  |  |  | **2.096** | 1094 | 299.6 | **21.33** | 1.151 |
 
 #### copy_mirror (round 1)
 
-Netlist `study/apd/copy_mirror.spice`, stand-in parameters: none.
+Netlist `study/apd/copy_mirror.spice`, parameters of the stand-in and benches: vr_share = 6e-6.
 
 | point | apd_swing | apd_vce | apd_tail | apd_q2_static | apd_pulldown_ratio | apd_fall_rise | equal_tail | apd_supply_ratio | apd_delay_ratio | apd_clock_delay_ratio | apd_mos_stress | apd_tail_se | apd_swing_se | apd_vbb_error | apd_fall_rise_se |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 332.5 | 1.229 | 1023 | 40.18 | 11.63 | **5.947** | 0.0004885 | **0.7621** | **2.908** | **2.931** | 0.8494 | 998.1 | 319.5 | -2.165 | **6.509** |
-| tt -40 C 3.135 V |  | 1.274 | 962.9 | 44.07 | 10.77 | **5.874** |  |  |  |  | 0.9047 | 923.9 | 306.6 | -9.84 | **7.379** |
-| tt -40 C 3.465 V |  | 1.292 | 1027 | 30.62 | 16.56 | **5.937** |  |  |  |  | 0.9035 | 998.2 | 326.6 | -2.369 | **6.964** |
-| tt +125 C 3.135 V |  | 1.132 | 1032 | 56.8 | 7.176 | **5.841** |  |  |  |  | 0.7633 | 1012 | 309.2 | 2.525 | **5.632** |
-| tt +125 C 3.465 V |  | 1.155 | 1067 | 54.63 | 7.862 | **5.838** |  |  |  |  | 0.894 | 1051 | 320.1 | 4.14 | **5.516** |
-| slow | 349.9 | 1.151 | 1017 | 46.73 | 8.433 | **5.706** | 0.001869 | **0.8101** | **2.867** | **2.835** | 0.7698 | 995.3 | 324.7 | 1.483 | **5.5** |
-| slow -40 C 3.135 V |  | no value | no value | no value | no value | no value |  |  |  |  | no value | no value | no value | no value | no value |
-| slow -40 C 3.465 V |  | 1.311 | 1011 | 19.77 | 25.19 | **5.782** |  |  |  |  | 0.9067 | 980.8 | 342.5 | -3.847 | **6.619** |
-| slow +125 C 3.465 V |  | 1.165 | 1051 | 44 | 9.409 | **5.71** |  |  |  |  | 0.8616 | 1034 | 336.4 | 2.757 | **5.399** |
-| fast | no value | no value | no value | no value | no value | no value | 9.572e-05 | 0.7179 | **2.972** | **3.035** | no value | no value | no value | no value | no value |
-| fast -40 C 3.135 V |  | 1.261 | 977.7 | 47.96 | 10.01 | **6.007** |  |  |  |  | 0.9037 | 941.1 | 289.4 | -9.293 | **7.861** |
-| fast +125 C 3.135 V |  | 1.121 | 1048 | 61.57 | 6.792 | **5.931** |  |  |  |  | 0.76 | 1029 | 290.8 | 1.205 | **5.731** |
-| fast +125 C 3.465 V |  | 1.15 | 1085 | 60.49 | 7.32 | **5.944** |  |  |  |  | 0.9204 | 1070 | 301.1 | 3.073 | **5.598** |
+| tt | 338 | 1.233 | 1046 | 34.82 | 13.63 | **5.925** | **2.274** | **0.7822** | **2.84** | **2.863** | **2.149** | 1020 | 324.5 | 1.79 | **6.525** |
+| tt -40 C 3.135 V |  | 1.271 | 983.9 | 37.07 | 13.02 | **5.849** |  |  |  |  | **2.007** | 944.1 | 311.4 | -6.406 | **7.375** |
+| tt -40 C 3.465 V |  | 1.292 | 1049 | 24.69 | 20.86 | **5.915** |  |  |  |  | **2.257** | 1019 | 331.8 | 1.399 | **6.973** |
+| tt +125 C 3.135 V |  | 1.133 | 1054 | 52.17 | 7.919 | **5.829** |  |  |  |  | **2.066** | 1034 | 313.7 | 6.344 | **5.657** |
+| tt +125 C 3.465 V |  | 1.153 | 1090 | 49.96 | 8.708 | **5.828** |  |  |  |  | **2.306** | 1074 | 324.7 | 7.98 | **5.542** |
+| slow | 355.4 | 1.148 | 1037 | 42.89 | 9.302 | **5.694** | **2.121** | **0.8286** | **2.813** | **2.784** | **2.023** | 1016 | 329.2 | 5.269 | **5.518** |
+| slow -40 C 3.135 V |  | 1.293 | 968.3 | 25.14 | 18.91 | **5.682** |  |  |  |  | **1.964** | 924.8 | 325.3 | -8.235 | **6.91** |
+| slow -40 C 3.465 V |  | 1.309 | 1031 | 16.04 | 31.53 | **5.764** |  |  |  |  | **2.231** | 1000 | 347.9 | -0.105 | **6.624** |
+| slow +125 C 3.465 V |  | 1.164 | 1072 | 40.25 | 10.41 | **5.699** |  |  |  |  | **2.268** | 1055 | 341.1 | 6.566 | **5.419** |
+| fast | 322.4 | 1.291 | 1068 | 27.39 | 19.14 | **6.04** | **2.413** | 0.7392 | **2.892** | **2.952** | **2.286** | 1040 | 313.4 | 1.867 | **7.326** |
+| fast -40 C 3.135 V |  | 1.256 | 1002 | 40.22 | 12.15 | **5.978** |  |  |  |  | **2.043** | 963.3 | 294.2 | -5.82 | **7.862** |
+| fast +125 C 3.135 V |  | 1.119 | 1073 | 56.39 | 7.529 | **5.919** |  |  |  |  | **2.1** | 1053 | 295.2 | 5.087 | **5.767** |
+| fast +125 C 3.465 V |  | 1.148 | **1109** | 55.15 | 8.145 | **5.932** |  |  |  |  | **2.339** | 1094 | 305.7 | 6.968 | **5.634** |
 
 #### vee_cascode (rounds 1 to 3)
 
-Netlist `study/apd/vee_cascode.spice`, stand-in parameters: none.
+Netlist `study/apd/vee_cascode.spice`, parameters of the stand-in and benches: none.
 
 | point | apd_swing | apd_vce | apd_tail | apd_q2_static | apd_pulldown_ratio | apd_fall_rise | equal_tail | apd_supply_ratio | apd_delay_ratio | apd_clock_delay_ratio | apd_mos_stress | apd_tail_se | apd_swing_se | apd_vbb_error | apd_fall_rise_se |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 329.1 | 1.265 | 1024 | 76.53 | 29.4 | 0.9551 | 0 | 0.7194 | 0.8417 | **1.624** | 0.6489 | 998.1 | 314.5 | 3.711 | 1.023 |
-| tt -40 C 3.135 V |  | 1.302 | 962.9 | 69.92 | 37.57 | 0.8133 |  |  |  |  | 0.6949 | 923.9 | 298.3 | -5.907 | 0.9633 |
-| tt -40 C 3.465 V |  | 1.339 | 1027 | 79.68 | 38.06 | 0.8061 |  |  |  |  | 0.7004 | 998.2 | 322.8 | 4.251 | 0.9057 |
-| tt +125 C 3.135 V |  | 1.155 | 1032 | 74.82 | 19.75 | 1.196 |  |  |  |  | 0.5881 | 1012 | 301.2 | 5.74 | 1.183 |
-| tt +125 C 3.465 V |  | 1.288 | 1067 | 84.36 | 20.15 | 1.161 |  |  |  |  | 0.8232 | 1051 | 315 | 11.09 | 1.134 |
-| slow | 347.6 | 1.175 | 1017 | 67.44 | 21.31 | 1.223 | 0 | 0.7415 | 0.9695 | **2.247** | 0.576 | 995.3 | 319.9 | 1.842 | 1.192 |
-| slow -40 C 3.135 V |  | 1.321 | 949 | 63.9 | 39.99 | 0.8474 |  |  |  |  | 0.703 | 906.3 | 315.2 | -9.377 | 0.9623 |
-| slow -40 C 3.465 V |  | 1.342 | 1011 | 72.75 | 40.43 | 0.8382 |  |  |  |  | 0.709 | 980.8 | 341.6 | 1.32 | 0.9139 |
-| slow +125 C 3.465 V |  | 1.272 | 1051 | 76.08 | 21.68 | 1.183 |  |  |  |  | 0.7854 | 1034 | 334.6 | 7.325 | 1.143 |
-| fast | 313.2 | 1.337 | 1045 | 87.29 | 35.98 | 0.7716 | 0 | 0.7049 | 0.7676 | **1.026** | 0.6928 | 1017 | 303.2 | 6.862 | 0.8919 |
-| fast -40 C 3.135 V |  | 1.3 | 977.7 | 77.18 | 35.15 | 0.7742 |  |  |  |  | 0.6878 | 941.1 | 280.2 | -2.887 | 0.9623 |
-| fast +125 C 3.135 V |  | 1.148 | 1048 | 83.72 | 18.08 | 1.163 |  |  |  |  | 0.6197 | 1029 | 280.6 | 9.159 | 1.169 |
-| fast +125 C 3.465 V |  | 1.293 | 1085 | 94.26 | 18.48 | 1.135 |  |  |  |  | 0.8554 | 1070 | 293.6 | 14.36 | 1.122 |
+| tt | 336.2 | 1.264 | 1046 | 76.58 | 30.54 | 0.9465 | **2.275** | 0.7364 | 0.8221 | **1.61** | **1.155** | 1020 | 321.2 | 7.283 | 1.019 |
+| tt -40 C 3.135 V |  | 1.303 | 983.9 | 69.95 | 38.97 | 0.8067 |  |  |  |  | **1.15** | 944.1 | 304.8 | -2.489 | 0.9582 |
+| tt -40 C 3.465 V |  | 1.338 | 1049 | 79.73 | 39.35 | 0.7998 |  |  |  |  | **1.221** | 1019 | 329.6 | 7.771 | 0.9026 |
+| tt +125 C 3.135 V |  | 1.154 | 1054 | 74.88 | 20.62 | 1.185 |  |  |  |  | **1.074** | 1034 | 307.4 | 9.303 | 1.176 |
+| tt +125 C 3.465 V |  | 1.288 | 1090 | 84.44 | 20.97 | 1.151 |  |  |  |  | **1.147** | 1074 | 321.4 | 14.7 | 1.13 |
+| slow | 354.6 | 1.173 | 1037 | 67.48 | 22.16 | 1.213 | **2.123** | **0.7562** | 0.9497 | **2.236** | **1.072** | 1016 | 326 | 5.369 | 1.186 |
+| slow -40 C 3.135 V |  | 1.33 | 968.3 | 64.05 | 41.31 | 0.8411 |  |  |  |  | **1.153** | 924.8 | 321.5 | -6 | 0.9571 |
+| slow -40 C 3.465 V |  | 1.351 | 1031 | 72.77 | 41.72 | 0.8325 |  |  |  |  | **1.224** | 1000 | 348.3 | 4.811 | 0.9108 |
+| slow +125 C 3.465 V |  | 1.272 | 1072 | 76.13 | 22.51 | 1.174 |  |  |  |  | **1.144** | 1055 | 340.8 | 10.9 | 1.138 |
+| fast | 320.3 | 1.336 | 1068 | 87.4 | 37.33 | 0.7646 | **2.413** | 0.7243 | 0.7484 | **1.009** | **1.222** | 1040 | 310.1 | 10.42 | 0.8891 |
+| fast -40 C 3.135 V |  | 1.3 | 1002 | 77.25 | 36.59 | 0.7669 |  |  |  |  | **1.152** | 963.3 | 286.8 | 0.6012 | 0.9575 |
+| fast +125 C 3.135 V |  | 1.147 | 1073 | 83.82 | 18.9 | 1.151 |  |  |  |  | **1.082** | 1053 | 286.9 | 12.75 | 1.164 |
+| fast +125 C 3.465 V |  | 1.293 | **1109** | 94.38 | 19.27 | 1.124 |  |  |  |  | **1.157** | 1094 | 300.1 | 18.01 | 1.117 |
 
 #### follower_cap (round 2)
 
-Netlist `study/apd/follower_cap.spice`, stand-in parameters: vr_kind = 1.
+Netlist `study/apd/follower_cap.spice`, parameters of the stand-in and benches: vr_kind = 1, vr_share = 6e-6.
 
 | point | apd_swing | apd_vce | apd_tail | apd_q2_static | apd_pulldown_ratio | apd_fall_rise | equal_tail | apd_supply_ratio | apd_delay_ratio | apd_clock_delay_ratio | apd_mos_stress | apd_tail_se | apd_swing_se | apd_vbb_error | apd_fall_rise_se |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 328.5 | 1.272 | 1024 | 38.8 | 46.8 | 0.981 | 0 | 0.7065 | 0.7856 | **2.348** | 0.5824 | 998.1 | 314.7 | 5.375 | 1.065 |
-| tt -40 C 3.135 V |  | 1.33 | 962.9 | 31.37 | 68.77 | 0.8255 |  |  |  |  | 0.6627 | 923.9 | 299 | -5.84 | 1.019 |
-| tt -40 C 3.465 V |  | 1.369 | 1027 | 31.57 | 77.89 | 0.8305 |  |  |  |  | 0.6794 | 998.2 | 324.1 | 4.604 | 0.9692 |
-| tt +125 C 3.135 V |  | 1.155 | 1032 | 52.42 | 23.72 | 1.202 |  |  |  |  | 0.5881 | 1012 | 301 | 10.55 | 1.187 |
-| tt +125 C 3.465 V |  | 1.181 | 1067 | 52.87 | 26.17 | 1.19 |  |  |  |  | 0.8232 | 1051 | 314.9 | 14.75 | 1.158 |
-| slow | 346.6 | 1.185 | 1017 | 42.25 | 27.23 | 1.298 | 0 | 0.7349 | 0.9104 | **2.489** | 0.5507 | 995.3 | 321 | 5.54 | 1.258 |
-| slow -40 C 3.135 V |  | 1.363 | 949 | 25.22 | 61.7 | 1.107 |  |  |  |  | 0.6866 | 906.3 | 319.1 | -11.6 | 1.268 |
-| slow -40 C 3.465 V |  | **1.404** | 1011 | 25.24 | 66.98 | 1.143 |  |  |  |  | 0.6929 | 980.8 | 345.7 | -1.553 | 1.261 |
-| slow +125 C 3.465 V |  | 1.208 | 1051 | 42.6 | 30.03 | 1.276 |  |  |  |  | 0.7854 | 1034 | 335.8 | 9.992 | 1.225 |
-| fast | 313.2 | 1.337 | 1045 | 41.57 | 64.52 | 0.7764 | 0 | 0.6879 | 0.7088 | **1.877** | 0.6502 | 1017 | 303.3 | 8.096 | 0.9077 |
-| fast -40 C 3.135 V |  | 1.3 | 977.7 | 41.13 | 57.04 | 0.7678 |  |  |  |  | 0.6261 | 941.1 | 280 | -1.245 | 0.9812 |
-| fast +125 C 3.135 V |  | 1.148 | 1048 | 68.93 | 19.85 | 1.128 |  |  |  |  | 0.6197 | 1029 | 280.5 | 15.49 | 1.133 |
-| fast +125 C 3.465 V |  | 1.171 | 1085 | 69.53 | 21.86 | 1.126 |  |  |  |  | 0.8554 | 1070 | 293.6 | 19.35 | 1.107 |
+| tt | 335.6 | 1.284 | 1046 | 38.86 | 48.84 | 0.9697 | **2.275** | 0.7256 | 0.7666 | **2.343** | **1.9** | 1020 | 321.4 | 8.937 | 1.059 |
+| tt -40 C 3.135 V |  | 1.341 | 983.9 | 31.41 | 71.55 | 0.817 |  |  |  |  | **1.776** | 944.1 | 305.6 | -2.53 | 1.015 |
+| tt -40 C 3.465 V |  | 1.381 | 1049 | 31.59 | 80.88 | 0.822 |  |  |  |  | **2.03** | 1019 | 331.1 | 8.112 | 0.9682 |
+| tt +125 C 3.135 V |  | 1.164 | 1054 | 52.5 | 24.8 | 1.189 |  |  |  |  | **1.848** | 1034 | 307.2 | 14.11 | 1.18 |
+| tt +125 C 3.465 V |  | 1.187 | 1090 | 52.96 | 27.32 | 1.178 |  |  |  |  | **2.095** | 1074 | 321.3 | 18.36 | 1.152 |
+| slow | 353.5 | 1.195 | 1037 | 42.31 | 28.39 | 1.288 | **2.123** | **0.752** | 0.8916 | **2.488** | **1.842** | 1016 | 327.2 | 9.051 | 1.252 |
+| slow -40 C 3.135 V |  | 1.374 | 968.3 | 25.22 | 62.84 | 1.114 |  |  |  |  | **1.782** | 924.8 | 325.6 | -8.272 | 1.278 |
+| slow -40 C 3.465 V |  | **1.415** | 1031 | 25.24 | 68.11 | 1.151 |  |  |  |  | **2.037** | 1000 | 352.5 | 4.516 | 1.274 |
+| slow +125 C 3.465 V |  | 1.219 | 1072 | 42.66 | 31.28 | 1.266 |  |  |  |  | **2.089** | 1055 | 342.2 | 13.55 | 1.22 |
+| fast | 320.2 | 1.346 | 1068 | 41.63 | 67.21 | 0.7679 | **2.413** | 0.7091 | 0.6906 | **1.869** | **2.025** | 1040 | 310.1 | 11.64 | 0.9033 |
+| fast -40 C 3.135 V |  | 1.309 | 1002 | 41.2 | 59.54 | 0.7591 |  |  |  |  | **1.771** | 963.3 | 286.5 | 2.256 | 0.9746 |
+| fast +125 C 3.135 V |  | 1.147 | 1073 | 69.05 | 20.79 | 1.115 |  |  |  |  | **1.852** | 1053 | 286.8 | 19.08 | 1.127 |
+| fast +125 C 3.465 V |  | 1.169 | **1109** | 69.65 | 22.88 | 1.114 |  |  |  |  | **2.099** | 1094 | 300 | **23** | 1.101 |
 
 #### clamp (round 3)
 
-Netlist `study/apd/clamp.spice`, stand-in parameters: none.
+Netlist `study/apd/clamp.spice`, parameters of the stand-in and benches: vr_share = 6e-6.
 
 | point | apd_swing | apd_vce | apd_tail | apd_q2_static | apd_pulldown_ratio | apd_fall_rise | equal_tail | apd_supply_ratio | apd_delay_ratio | apd_clock_delay_ratio | apd_mos_stress | apd_tail_se | apd_swing_se | apd_vbb_error | apd_fall_rise_se |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 325.6 | 1.265 | 1024 | 26.85 | 68.15 | 0.9962 | 0 | 0.7019 | 0.8225 | **2.051** | 0.6414 | 998.1 | 311.1 | 0.03743 | 1.064 |
-| tt -40 C 3.135 V |  | 1.297 | 962.9 | 18.43 | 117.3 | 0.8514 |  |  |  |  | 0.6874 | 923.9 | 294.8 | -9.995 | 1.006 |
-| tt -40 C 3.465 V |  | 1.339 | 1027 | 19.89 | 126.2 | 0.8485 |  |  |  |  | 0.6923 | 998.2 | 319.8 | -0.0455 | 0.9489 |
-| tt +125 C 3.135 V |  | 1.155 | 1032 | 37.05 | 32.35 | 1.234 |  |  |  |  | 0.5881 | 1012 | 298.4 | 3.981 | 1.218 |
-| tt +125 C 3.465 V |  | 1.181 | 1067 | 37.14 | 36.11 | 1.221 |  |  |  |  | 0.8232 | 1051 | 312.9 | 8.343 | 1.19 |
-| slow | 344.9 | 1.169 | 1017 | 37.58 | 31.54 | 1.243 | 0 | 0.7358 | 0.9264 | **2.231** | 0.5693 | 995.3 | 317.7 | 1.698 | 1.213 |
-| slow -40 C 3.135 V |  | 1.316 | 949 | 20.87 | 101.6 | 0.8703 |  |  |  |  | 0.6952 | 906.3 | 312 | -13.11 | 1.008 |
-| slow -40 C 3.465 V |  | 1.341 | 1011 | 20.96 | 115.3 | 0.8746 |  |  |  |  | 0.7 | 980.8 | 339 | -2.829 | 0.9605 |
-| slow +125 C 3.465 V |  | 1.191 | 1051 | 37.42 | 35.24 | 1.23 |  |  |  |  | 0.7854 | 1034 | 333 | 6.029 | 1.186 |
-| fast | 310.9 | 1.337 | 1045 | 16.59 | 155.5 | 0.8304 | 0 | 0.68 | 0.7646 | **1.564** | 0.6853 | 1017 | 301 | 2.36 | 0.9522 |
-| fast -40 C 3.135 V |  | 1.3 | 977.7 | 13.83 | 156.1 | 0.8445 |  |  |  |  | 0.6801 | 941.1 | 277.8 | -7.398 | 1.041 |
-| fast +125 C 3.135 V |  | 1.148 | 1048 | 35.59 | 33.56 | 1.227 |  |  |  |  | 0.6197 | 1029 | 277.4 | 5.551 | 1.229 |
-| fast +125 C 3.465 V |  | 1.171 | 1085 | 36.18 | 37.33 | 1.216 |  |  |  |  | 0.8554 | 1070 | 291.1 | 9.917 | 1.197 |
+| tt | 332.6 | 1.264 | 1046 | 26.95 | 71.15 | 0.9842 | **2.275** | 0.721 | 0.8022 | **2.045** | **1.777** | 1020 | 317.8 | 3.593 | 1.057 |
+| tt -40 C 3.135 V |  | 1.297 | 983.9 | 18.66 | 121.1 | 0.8412 |  |  |  |  | **1.585** | 944.1 | 301.2 | -6.577 | 0.9978 |
+| tt -40 C 3.465 V |  | 1.338 | 1049 | 20.01 | 130.6 | 0.8395 |  |  |  |  | **1.841** | 1019 | 326.6 | 3.489 | 0.9437 |
+| tt +125 C 3.135 V |  | 1.154 | 1054 | 37.11 | 33.92 | 1.219 |  |  |  |  | **1.743** | 1034 | 304.6 | 7.52 | 1.208 |
+| tt +125 C 3.465 V |  | 1.18 | 1090 | 37.17 | 37.84 | 1.207 |  |  |  |  | **1.998** | 1074 | 319.3 | 11.93 | 1.182 |
+| slow | 351.9 | 1.166 | 1037 | 37.6 | 32.96 | 1.23 | **2.123** | **0.7528** | 0.9068 | **2.231** | **1.736** | 1016 | 323.7 | 5.194 | 1.205 |
+| slow -40 C 3.135 V |  | 1.315 | 968.3 | 20.94 | 105.3 | 0.862 |  |  |  |  | **1.583** | 924.8 | 318.3 | -9.788 | 1.003 |
+| slow -40 C 3.465 V |  | 1.342 | 1031 | 20.97 | 119.4 | 0.8671 |  |  |  |  | **1.839** | 1000 | 345.8 | 0.9225 | 0.9572 |
+| slow +125 C 3.465 V |  | 1.19 | 1072 | 37.43 | 36.76 | 1.218 |  |  |  |  | **1.991** | 1055 | 339.3 | 9.576 | 1.179 |
+| fast | 317.9 | 1.336 | 1068 | 16.87 | 160.3 | 0.8187 | **2.413** | 0.701 | 0.7437 | **1.554** | **1.841** | 1040 | 307.8 | 5.914 | 0.9452 |
+| fast -40 C 3.135 V |  | 1.3 | 1002 | 14.17 | 160.9 | 0.8306 |  |  |  |  | **1.586** | 963.3 | 284.3 | -3.946 | 1.029 |
+| fast +125 C 3.135 V |  | 1.147 | 1073 | 35.72 | 35.35 | 1.209 |  |  |  |  | **1.748** | 1053 | 283.6 | 9.126 | 1.218 |
+| fast +125 C 3.465 V |  | 1.169 | **1109** | 36.27 | 39.24 | 1.199 |  |  |  |  | **2.003** | 1094 | 297.5 | 13.54 | 1.187 |
 
 #### clamp_fast (round 4)
 
-Netlist `cells/lup_apd_buf_x1/lup_apd_buf_x1.spice`, stand-in parameters: none.
+Netlist `study/apd/clamp_fast.spice`, parameters of the stand-in and benches: vr_share = 6e-6.
 
 | point | apd_swing | apd_vce | apd_tail | apd_q2_static | apd_pulldown_ratio | apd_fall_rise | equal_tail | apd_supply_ratio | apd_delay_ratio | apd_clock_delay_ratio | apd_mos_stress | apd_tail_se | apd_swing_se | apd_vbb_error | apd_fall_rise_se |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 327.9 | 1.218 | 1025 | 27.61 | 39.11 | 0.9057 | 0.1669 | 0.7041 | 0.7451 | 0.7591 | 0.6251 | 1000 | 313.4 | 0.08643 | **7.845** |
-| tt -40 C 3.135 V |  | 1.285 | 964.8 | 20.72 | 60.47 | 0.812 |  |  |  |  | 0.6719 | 926.3 | 296.5 | -9.786 | **9.517** |
-| tt -40 C 3.465 V |  | 1.289 | 1028 | 20.74 | 67.74 | 0.8004 |  |  |  |  | 0.6748 | 999.8 | 321.6 | 0.0415 | **9.167** |
-| tt +125 C 3.135 V |  | 1.119 | 1034 | 37.6 | 21.48 | 1.115 |  |  |  |  | 0.6005 | 1014 | 300.4 | 3.605 | **6.048** |
-| tt +125 C 3.465 V |  | 1.13 | 1069 | 37.39 | 23.73 | 1.113 |  |  |  |  | 0.8351 | 1053 | 314.7 | 7.821 | **5.941** |
-| slow | 347.3 | 1.132 | 1019 | 37.74 | 22.66 | 1.031 | 0.207 | 0.7413 | 0.829 | 0.8626 | 0.5634 | 997.9 | 319.5 | 1.398 | **6.224** |
-| slow -40 C 3.135 V |  | 1.3 | 950.9 | 21.33 | 63.64 | 0.7526 |  |  |  |  | 0.6809 | 909.2 | 313.9 | -12.3 | **9.657** |
-| slow -40 C 3.465 V |  | 1.312 | 1012 | 21.05 | 71.56 | 0.7467 |  |  |  |  | 0.684 | 982.4 | 340.7 | -2.387 | **9.418** |
-| slow +125 C 3.465 V |  | 1.138 | 1052 | 37.48 | 24.93 | 1.027 |  |  |  |  | 0.7975 | 1036 | 334.5 | 5.573 | **6.125** |
-| fast | 311.8 | 1.253 | 1046 | 19.5 | 66.67 | 0.8977 | 0.1233 | 0.6696 | 0.7356 | 0.7364 | 0.6674 | 1019 | 301.9 | 2.107 | **8.851** |
-| fast -40 C 3.135 V |  | 1.269 | 979.6 | 18.28 | 60.84 | 0.9239 |  |  |  |  | 0.6635 | 943.4 | 278.6 | -7.548 | **9.392** |
-| fast +125 C 3.135 V |  | 1.106 | 1050 | 36.91 | 20.23 | 1.222 |  |  |  |  | 0.6318 | 1032 | 279.3 | 4.916 | **5.78** |
-| fast +125 C 3.465 V |  | 1.103 | 1086 | 36.97 | 22.37 | 1.222 |  |  |  |  | 0.8668 | 1071 | 292.7 | 9.188 | **5.668** |
+| tt | 327.5 | 1.218 | 1024 | 27.61 | 39.04 | 0.9049 | 0.1639 | 0.7141 | 0.7331 | 0.7466 | **1.759** | 999.3 | 313.1 | -0.2146 | **7.878** |
+| tt -40 C 3.135 V |  | 1.285 | 964.8 | 20.72 | 60.5 | 0.8113 |  |  |  |  | **1.568** | 926.8 | 296.7 | -9.778 | **9.558** |
+| tt -40 C 3.465 V |  | 1.289 | 1027 | 20.74 | 67.6 | 0.7997 |  |  |  |  | **1.822** | 999 | 321.4 | -0.205 | **9.203** |
+| tt +125 C 3.135 V |  | 1.119 | 1033 | 37.6 | 21.42 | 1.114 |  |  |  |  | **1.728** | 1013 | 300.2 | 3.384 | **6.068** |
+| tt +125 C 3.465 V |  | 1.13 | 1067 | 37.39 | 23.64 | 1.112 |  |  |  |  | **1.981** | 1051 | 314.2 | 7.5 | **5.96** |
+| slow | 347 | 1.131 | 1018 | 37.74 | 22.63 | 1.03 | 0.2038 | 0.7493 | 0.8185 | 0.8515 | **1.723** | 997 | 319.2 | 1.226 | **6.241** |
+| slow -40 C 3.135 V |  | 1.3 | 951.2 | 21.33 | 63.73 | 0.7517 |  |  |  |  | **1.568** | 909.8 | 314.1 | -12.25 | **9.69** |
+| slow -40 C 3.465 V |  | 1.313 | 1011 | 21.05 | 71.51 | 0.7459 |  |  |  |  | **1.821** | 982 | 340.6 | -2.516 | **9.45** |
+| slow +125 C 3.465 V |  | 1.138 | 1051 | 37.48 | 24.87 | 1.026 |  |  |  |  | **1.976** | 1034 | 334.1 | 5.306 | **6.141** |
+| fast | 311.3 | 1.254 | 1044 | 19.49 | 66.45 | 0.897 | 0.1208 | 0.6813 | 0.7218 | 0.7221 | **1.822** | 1017 | 301.6 | 1.869 | **8.898** |
+| fast -40 C 3.135 V |  | 1.269 | 979.4 | 18.28 | 60.81 | 0.9235 |  |  |  |  | **1.567** | 943.6 | 278.6 | -7.585 | **9.442** |
+| fast +125 C 3.135 V |  | 1.106 | 1048 | 36.9 | 20.16 | 1.221 |  |  |  |  | **1.731** | 1030 | 278.9 | 4.644 | **5.805** |
+| fast +125 C 3.465 V |  | 1.104 | 1084 | 36.96 | 22.26 | 1.221 |  |  |  |  | **1.984** | 1069 | 292.3 | 8.809 | **5.689** |
+
+#### vr_grid (round 5)
+
+Netlist `study/row/vr_grid.spice`, parameters of the stand-in and benches: vr_share = 6e-6.
+
+| point | apd_swing | apd_vce | apd_tail | apd_q2_static | apd_pulldown_ratio | apd_fall_rise | equal_tail | apd_supply_ratio | apd_delay_ratio | apd_clock_delay_ratio | apd_mos_stress | apd_tail_se | apd_swing_se | apd_vbb_error | apd_fall_rise_se |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 327.7 | 1.218 | 1024 | 25.05 | 41.94 | 0.9286 | 0.1639 | 0.7119 | 0.7447 | 0.7683 | 0.6243 | 999.3 | 313.2 | -0.8206 | **7.997** |
+| tt -40 C 3.135 V |  | 1.284 | 964.8 | 16.88 | 71.26 | 0.8437 |  |  |  |  | 0.6707 | 926.8 | 297.4 | -10.33 | **9.825** |
+| tt -40 C 3.465 V |  | 1.288 | 1027 | 17.05 | 79.56 | 0.8244 |  |  |  |  | 0.6737 | 999 | 321.5 | -0.928 | **9.412** |
+| tt +125 C 3.135 V |  | 1.119 | 1033 | 36.03 | 22.01 | 1.133 |  |  |  |  | 0.7055 | 1013 | 300.2 | 3.015 | **6.117** |
+| tt +125 C 3.465 V |  | 1.13 | 1067 | 35.87 | 24.29 | 1.127 |  |  |  |  | 0.9435 | 1051 | 314 | 6.985 | **5.996** |
+| slow | 346.6 | 1.131 | 1018 | 36.79 | 23 | 1.037 | 0.2038 | 0.7482 | 0.8229 | 0.8629 | 0.6812 | 997 | 318.8 | 0.7596 | **6.266** |
+| slow -40 C 3.135 V |  | 1.299 | 951.2 | 19.04 | 69.85 | 0.7634 |  |  |  |  | 0.6802 | 909.8 | 314 | -13.01 | **9.877** |
+| slow -40 C 3.465 V |  | 1.313 | 1011 | 19.11 | 77.44 | 0.7527 |  |  |  |  | 0.6832 | 982 | 340 | -3.362 | **9.581** |
+| slow +125 C 3.465 V |  | 1.138 | 1051 | 36.62 | 25.26 | 1.031 |  |  |  |  | 0.9189 | 1034 | 333.5 | 4.763 | **6.156** |
+| fast | 312.1 | 1.253 | 1044 | 14.44 | 85.13 | 0.9514 | 0.1208 | 0.6788 | 0.7466 | 0.7587 | 0.6661 | 1017 | 302.4 | 1.443 | **9.138** |
+| fast -40 C 3.135 V |  | 1.268 | 979.4 | 14.24 | 74.11 | 0.9782 |  |  |  |  | 0.6623 | 943.6 | 279.6 | -7.83 | **9.685** |
+| fast +125 C 3.135 V |  | 1.106 | 1048 | 34.87 | 20.87 | 1.254 |  |  |  |  | 0.7239 | 1030 | 279.6 | 4.502 | **5.871** |
+| fast +125 C 3.465 V |  | 1.104 | 1084 | 34.72 | 23.16 | 1.252 |  |  |  |  | 0.9619 | 1069 | 292.5 | 8.422 | **5.746** |
+
+#### vee_return (round 5)
+
+Netlist `study/row/vee_return.spice`, parameters of the stand-in and benches: none.
+
+| point | apd_swing | apd_vce | apd_tail | apd_q2_static | apd_pulldown_ratio | apd_fall_rise | equal_tail | apd_supply_ratio | apd_delay_ratio | apd_clock_delay_ratio | apd_mos_stress | apd_tail_se | apd_swing_se | apd_vbb_error | apd_fall_rise_se |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 331.2 | 1.224 | 1024 | 21.5 | 49.66 | 0.8795 | 0.1639 | 0.7173 | 0.7244 | 0.7499 | 0.7902 | 999.3 | 316.7 | -0.8971 | **4.05** |
+| tt -40 C 3.135 V |  | 1.281 | 964.8 | 13.71 | 85.1 | 0.724 |  |  |  |  | 0.7195 | 926.8 | 300.5 | -9.646 | **4.739** |
+| tt -40 C 3.465 V |  | 1.307 | 1027 | 14.77 | 93.12 | 0.7071 |  |  |  |  | 0.8227 | 999 | 324.5 | 0.2025 | **4.301** |
+| tt +125 C 3.135 V |  | 1.122 | 1033 | 34.97 | 22.58 | 1.129 |  |  |  |  | 0.7685 | 1013 | 304.1 | 2.991 | **3.483** |
+| tt +125 C 3.465 V |  | 1.276 | 1067 | 39.36 | 23.23 | 1.066 |  |  |  |  | 0.9437 | 1051 | 317.7 | 7.958 | **3.272** |
+| slow | 350.6 | 1.14 | 1018 | 27.45 | 27.98 | 1.155 | 0.2038 | 0.7439 | 0.8766 | 0.9619 | 0.7669 | 997 | 322.7 | -3.692 | **3.714** |
+| slow -40 C 3.135 V |  | 1.328 | 951.2 | 11.94 | 102.3 | 0.7238 |  |  |  |  | 0.7182 | 909.8 | 317.4 | -13.98 | **4.926** |
+| slow -40 C 3.465 V |  | 1.353 | 1011 | 12.47 | 114.4 | 0.7085 |  |  |  |  | 0.8215 | 982 | 343.3 | -4.197 | **4.483** |
+| slow +125 C 3.465 V |  | 1.301 | 1051 | 30.47 | 29.24 | 1.087 |  |  |  |  | 0.9191 | 1034 | 337.2 | 1.62 | **3.478** |
+| fast | 314.8 | 1.263 | 1044 | 19.88 | 67.71 | 0.7064 | 0.1208 | 0.6935 | 0.6496 | 0.652 | 0.8234 | 1017 | 305 | 4.236 | **4.102** |
+| fast -40 C 3.135 V |  | 1.259 | 979.4 | 17.81 | 62.93 | 0.7222 |  |  |  |  | 0.7201 | 943.6 | 282.4 | -5.341 | **4.545** |
+| fast +125 C 3.135 V |  | 1.105 | 1048 | 48.04 | 17 | 1.08 |  |  |  |  | 0.769 | 1030 | 283.5 | 9.428 | **3.205** |
+| fast +125 C 3.465 V |  | 1.253 | 1084 | 54.96 | 17.2 | 1.026 |  |  |  |  | 0.962 | 1069 | 296.3 | 14.44 | **3.02** |
 
 <!-- tables from study/apd/tables.py: end -->
 
@@ -223,20 +267,20 @@ Delay is measured at 50 % of each output's own swing from the driving copy's mat
 
 <!-- comparison from study/apd/comparison.py: begin -->
 
-From `signoff run signoff/lupeck.toml` of 2026-12-20, 03:58 UTC, on the schematics of the commit that adds this study (`build/signoff/lupeck/spec/values.csv`).
+From `signoff run signoff/lupeck.toml` of 2026-12-20, 17:14 UTC, with lup_ecl_buf_x1 on the netlist extracted from its layout and lup_apd_buf_x1 (vee_return) on its schematic, at the commit that adds the row study (`build/signoff/lupeck/spec/values.csv`).
 
 | cell | corner | rise 20 fF | fall 20 fF | mean 20 fF | rise 100 fF | fall 100 fF | mean 100 fF | power |
 |---|---|---|---|---|---|---|---|---|
-| lup_ecl_buf_x1 | tt | 13.2 ps | 12.9 ps | 12.8 ps | 16.3 ps | 33.6 ps | 24.7 ps | 8.39 mW |
-| lup_ecl_buf_x1 | slow | 14.9 ps | 16.5 ps | 15.6 ps | 19.3 ps | 41.1 ps | 30.1 ps | 7.32 mW |
-| lup_ecl_buf_x1 | fast | 12.1 ps | 10.3 ps | 10.8 ps | 14.4 ps | 27.5 ps | 20.6 ps | 9.78 mW |
-| lup_apd_buf_x1 | tt | 14.8 ps | 10.6 ps | 12.5 ps | 19.7 ps | 17.5 ps | 18.4 ps | 5.62 mW |
-| lup_apd_buf_x1 | slow | 17.7 ps | 13.9 ps | 15.7 ps | 24.8 ps | 25.2 ps | 24.8 ps | 5.16 mW |
-| lup_apd_buf_x1 | fast | 13.2 ps | 8.7 ps | 10.6 ps | 16.9 ps | 14.5 ps | 15.4 ps | 6.26 mW |
+| lup_ecl_buf_x1 | tt | 17.8 ps | 18.5 ps | 17.5 ps | 20.8 ps | 38.8 ps | 29.2 ps | 8.27 mW |
+| lup_ecl_buf_x1 | slow | 20.8 ps | 23.9 ps | 21.8 ps | 25.3 ps | 47.7 ps | 36.0 ps | 7.24 mW |
+| lup_ecl_buf_x1 | fast | 16.0 ps | 14.4 ps | 14.3 ps | 18.1 ps | 31.4 ps | 24.0 ps | 9.60 mW |
+| lup_apd_buf_x1 | tt | 16.1 ps | 9.0 ps | 12.4 ps | 21.3 ps | 16.7 ps | 19.0 ps | 5.55 mW |
+| lup_apd_buf_x1 | slow | 19.7 ps | 14.3 ps | 17.0 ps | 27.3 ps | 29.3 ps | 28.3 ps | 5.03 mW |
+| lup_apd_buf_x1 | fast | 14.3 ps | 6.9 ps | 10.1 ps | 18.1 ps | 10.3 ps | 14.0 ps | 6.30 mW |
 
 <!-- comparison from study/apd/comparison.py: end -->
 
-Against the plan's goals: the reference is far under sg13g2_buf_16 (64 ps into 20 fF and 79 ps into 100 fF in the kit's typical Liberty), and the APD buffer misses its 10 ps into 20 fF at every corner. At 100 fF the APD buffer's mean delay is 0.74 to 0.83 of the reference's on isolated edges and 0.74 to 0.86 on the clock, and its 1 GHz average supply 0.67 to 0.74 of it. The Letter's figures, 101 ps against 166 ps at 2 mW and 0.3 pF in another process, are context only.
+Against the plan's goals: the reference is far under sg13g2_buf_16 (64 ps into 20 fF and 79 ps into 100 fF in the kit's typical Liberty), and the APD buffer misses its 10 ps into 20 fF at every corner. With both on their schematics (table vee_return), the APD buffer's mean delay into 100 fF is 0.65 to 0.88 of the reference's on isolated edges and 0.65 to 0.96 on the clock, and its 1 GHz average supply 0.69 to 0.74 of it. The Letter's figures, 101 ps against 166 ps at 2 mW and 0.3 pF in another process, are context only.
 
 ## Limits of this study
 

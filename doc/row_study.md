@@ -21,13 +21,15 @@ The tree, the tail, the loads, the level shift and the kick are those of the APD
 | QS1, QS2 | npn13G2 Nx=1, diodes, shared | the two-VBE reference REF |
 | CB | cap_cmim 5 x 5 um, shared | holds CB through the cascodes' base current at each edge |
 
-Q2's standby is set inside the cell. REF, two VBEs at the stack's current, equals VBE(QCL) + VBE(QD), so QD carries about the stack's current and Q2 four times that. The stack's current is (VCC - 2 VBE) over rhigh, which rises with temperature, so Q2's standby runs from 8.9 uA (slow, -40 C, 3.135 V, low state) to 55 uA (fast, 125 C, 3.465 V): wider than the 20 to 40 uA of the VR stage, and still under the 150 uA row. CB is a fixed share of VCC - 2 VBE, which keeps QC and Q2 each between about 0.4 and 1.3 V at every point. VBB would not do: it leaves Q2 about 1.33 V at fast, 125 C, 3.465 V and near saturation at slow, -40 C, 3.135 V. QCL takes its collector current from the opposite cascode node, because from VCC its VCE would pass 1.4 V. Its refill after each falling kick then helps the opposite output down.
+Q2's standby is set inside the cell. REF, two VBEs at the stack's current, equals VBE(QCL) + VBE(QD), so QD carries about the stack's current and Q2 four times that. The stack's current is (VCC - 2 VBE) over rhigh, which rises with temperature, so Q2's standby runs from 8.9 uA (slow, -40 C, 3.135 V, low state) to 55 uA (fast, 125 C, 3.465 V), by `study/apd/sweep.py --extremes` on `benches/apd_buf.sp`: wider than the 20 to 40 uA of the VR stage, and still under the 150 uA row. CB is a fixed share of VCC - 2 VBE, which keeps QC and Q2 each between about 0.4 and 1.3 V at every point. VBB would not do: it leaves Q2 about 1.33 V at fast, 125 C, 3.465 V and near saturation at slow, -40 C, 3.135 V. QCL takes its collector current from the opposite cascode node, because from VCC its VCE would pass 1.4 V. Its refill after each falling kick then helps the opposite output down.
 
-The Letter's structure stays ("New ECL gate in BiFET process", Circuit operation): the tree, the controlled source (QK and CC into the mirror QD and Q2), RF into MN2's gate, Q1 as the pull-up and Q2 as the pull-down. MN2 lowers Q2's low-state current by 6 to 22 % (15 % at tt).
+The Letter's structure stays ("New ECL gate in BiFET process", Circuit operation): the tree, the controlled source (QK and CC into the mirror QD and Q2), RF into MN2's gate, Q1 as the pull-up and Q2 as the pull-down. MN2 lowers Q2's low-state current by 6 to 22 % (15 % at tt), from the same run's Q2 currents in the two states.
 
-On one cell the stage meets every locked APD row and every own row at every point but the single-ended fall over rise (table vee_return in `doc/apd_study.md`). Its thinnest margins there are the supply ratio, 0.7465 at slow against 0.75, and the clock delay ratio, 0.962 at slow against 1. Its largest VCE is 1.353 V (Q1N of the single-ended copy, 20 fF, slow, -40 C, 3.465 V) and QC reaches 1.276 V. Its largest MOS stress is the tail's 0.962 (MT's drain to bulk, 1.27 V at fast, 125 C, 3.465 V); MN2 reaches 0.87 (gate to source and bulk).
+On one cell the stage meets every locked APD row and every own row at every point but the single-ended fall over rise (table vee_return in `doc/apd_study.md`). Its thinnest margins there are the supply ratio, 0.744 at slow against 0.75, and the clock delay ratio, 0.962 at slow against 1. Its largest VCE is 1.353 V (slow, -40 C, 3.465 V), and its largest MOS stress 0.962 (fast, 125 C, 3.465 V), which is the tail's, as in the reference.
 
-ROW_RESULT_PARAGRAPH
+In a row nothing of the stage is shared but the bias straps and the supplies. Its fall over rise stays at 1.13 to 1.16 from one cell to sixteen, and Q2's standby does not move. One bias cell in the middle of its row feeds eight buffers, four on each side, with the template's 0.20 um VBB and VCAS straps: there the farthest cell's VBB error is -15.8 mV against 20 mV. With VBB and VCAS also tapped from Metal4 every 40.32 um, sixteen cells on one side meet every figure at every point. The cost is area: 26 npn13G2 and about 2930 um2 by count, against 1100 um2.
+
+The stage was chosen over the VR grid for three reasons. It needs no second low-impedance supply and no decoupling, where the VR grid needed 1.5 pF of MIM over every cell and 20 pF at the bias cell to reach eight cells. Its MN2 is a plain NMOS within its limits. And its count is set by the bias straps, which Metal4 taps can lift, not by a shared return whose every pulse adds up.
 
 ## The row bench
 
@@ -45,7 +47,7 @@ ROW_RESULT_PARAGRAPH
 
 The figures are fall over rise into 100 fF, Q2's static current in both states, the peak over static current, the swing, the tail current, VR against the stand-in's ideal level (static and its largest excursion during the edges), the drop of VBB and VCAS from the bias cell, VBB against the farthest cell's output midpoint, VEE at the farthest cell against the bias cell's, and the largest VCE and MOS stress of the farthest cell. A table gives, for each count, the worst value over all points; bold misses its bound.
 
-With one cell the row bench gives the single-cell bench's fall over rise within 2 % at tt (`tests/test_row.py`, `SingleCell`), and its strap resistances equal the sheet resistance times the squares at three corners (`StrapResistance`).
+Its strap resistances equal the sheet resistance times the squares at three corners (`tests/test_row.py`, `StrapResistance`), and VBB's drop at one cell equals the cell's base current times its strap within 25 % (`SingleCell`). With one cell at tt the row gives 0.974 and 0.976 of the single-cell bench's fall over rise, outside the 2 % that `SingleCell` asks (`miss:row_single_cell`). The cell's own supply and bias straps take about 1.7 % of that, and about 1.0 % remains with every strap at 1 uohm, where the row's rise is 0.17 ps slower; that part is not traced yet.
 
 The tables are made by `python3 row.py --only NAME --doc ../../doc/row_study.md --jobs 3`, run in `study/row/` with PDK_ROOT set, at the commit that adds this study.
 
@@ -58,13 +60,13 @@ Two returns were run, each in two forms. The single-cell tables of both stages a
 | vr_grid | VR, a grid net on Metal4 taps, regulator of 2 ohm | 1.5 pF of MIM over each cell | VBB and VCAS | 4 | fall over rise |
 | vr_grid_decap | as vr_grid | as vr_grid, and 20 pF at the bias cell | VBB and VCAS | 8 | fall over rise |
 | vee_return | VEE, through QC and QE | none beyond the cell's own 5 x 5 um CB | none | 4 | VBB's error |
-| vee_return_taps | as vee_return | as vee_return | VBB and VCAS | VEE_TAPS_COUNT | VEE_TAPS_BINDS |
+| vee_return_taps | as vee_return | as vee_return | VBB and VCAS | 16, the largest run | nothing within 16 |
 
 ### vr_grid
 
-The APD study's stage with MN2 and MN2N in one isolated p-well on VR (`study/row/vr_grid.spice`): an isolbox of 4 x 6 um with its NWell on VCC, so that each MOS has its bulk on its source. With its bulk no longer 1.2 to 1.9 V below its source MN2 is much stronger, and at the study's 0.5 / 0.25 um it cut Q2's low-state current to 2.9 uA at fast (`sweep.py` on `benches/apd_buf.sp` with `--param mn2_l=0.25e-6`); at 2 um of length it keeps about the study's trim. VR runs on its 1.0 um strap, tapped every 40.32 um to a grid that returns to a regulator of 2 ohm. Each cell carries 1.5 pF of MIM from VR to VEE over its own area, which fits in its footprint. VBB and VCAS are tapped from Metal4 as well. Without those taps VCAS falls along its strap while VR, made from VCAS at the bias cell, does not, so Q2's standby falls at the far cells (finding 30).
+The APD study's stage with MN2 and MN2N in one isolated p-well on VR (`study/row/vr_grid.spice`): an isolbox of 4 x 6 um with its NWell on VCC, so that each MOS has its bulk on its source. With its bulk no longer 1.2 to 1.9 V below its source MN2 is much stronger, and at the study's 0.5 / 0.25 um it cut Q2's low-state current to 2.9 uA at fast (`sweep.py` on `benches/apd_buf.sp` with `--param mn2_l=0.25e-6`); at 2 um of length, which the tables use, it trims less. VR runs on its 1.0 um strap, tapped every 40.32 um to a grid that returns to a regulator of 2 ohm. Each cell carries 1.5 pF of MIM from VR to VEE over its own area, which fits in its footprint. VBB and VCAS are tapped from Metal4 as well. Without those taps VCAS falls along its strap while VR, made from VCAS at the bias cell, does not, so Q2's standby falls at the far cells (finding 30).
 
-Fall over rise grows with every cell that shares the regulator: Q2's pulses of all cells land on the grid within the same 30 ps, and VR at the farthest cell moves by up to 21 mV at sixteen cells. Four cells hold 1.3.
+Fall over rise grows with every cell that shares the regulator, because Q2's pulses of all cells reach the grid and the regulator on the same edge: VR at the farthest cell moves by up to 21 mV at sixteen cells. Four cells hold 1.3.
 
 <!-- vr_grid: table from study/row/row.py: begin -->
 
@@ -120,9 +122,20 @@ Netlist `study/row/vee_return.spice`, cells 290.5 um long, row parameters: the d
 
 As vee_return, with VBB and VCAS tapped from Metal4 every 40.32 um like VCC and VEE.
 
-VEE_TAPS_TEXT
+Every figure at the farthest cell then stays where it is for one cell: the strap drops stay under 0.05 mV, VBB's error within -14.4 to +14.6 mV, and fall over rise at 1.13 to 1.15. VR is not connected in this stage, and the few mV that the table shows on it are the bias cell's own VEE moving under the row's supply current.
 
 <!-- vee_return_taps: table from study/row/row.py: begin -->
+
+Netlist `study/row/vee_return.spice`, cells 290.5 um long, row parameters: the deck's defaults; Metal4 taps on VCC and VEE, VBB and VCAS. Largest count met at the farthest cell at every point run: 16.
+
+| cells | fall_rise_ratio | q2_static_ua | pulldown_ratio | swing_mv | itail_ua | vr_error_mv | vr_bump_mv | vbb_drop_mv | vcas_drop_mv | vbb_error_mv | vee_diff_mv | vce_max_v | mos_stress | worst fall over rise at |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.13 | 54.85 | 17.15 | 294.9 | 1079 | 7.601e-09 | 0.005847 | -0.04773 | -0.04825 | 14.63 | 1.475 | 1.297 | 0.9595 | slow |
+| 2 | 1.134 | 54.87 | 17.33 | 295.3 | 1081 | 2.791e-08 | 0.03185 | -0.03183 | -0.03218 | 14.48 | 0.8389 | 1.297 | 0.9594 | slow |
+| 4 | 1.143 | 54.87 | 17.42 | 295.2 | 1080 | 1.392e-07 | 0.2229 | -0.03456 | -0.03493 | 14.51 | 0.9642 | 1.297 | 0.9599 | slow |
+| 8 | 1.151 | 54.91 | 17.52 | 295.8 | 1083 | 1.44e-06 | 1.23 | -0.008864 | -0.00896 | 14.22 | -0.4251 | 1.299 | 0.9597 | slow |
+| 16 | 1.149 | 54.86 | 17.5 | 294.5 | 1079 | 8.209e-06 | 4.818 | -0.04389 | -0.04436 | -14.37 | 1.433 | 1.297 | 0.9599 | slow |
+
 <!-- vee_return_taps: table from study/row/row.py: end -->
 
 ## MN2
@@ -133,7 +146,7 @@ MN2 is the only MOS of the stage, and the only one whose bulk could not follow t
 |---|---|---|---|
 | clamp_fast (APD study) | drain B, source VR, bulk VSS | 2.62 V (VDB, fast, 125 C, 3.465 V) | it does not: over 1.32 V at every point |
 | vr_grid | drain B, source and bulk VR, in an isolbox on VCC | under the tail's 1.27 V at every point | the kit's isolated p-well; its junctions to NWell and substrate are reverse-biased by 1.2 to 3.5 V, inside the isolbox model's range |
-| vee_return | drain B, source and bulk VEE and VSS | 1.15 V (gate to source and bulk, fast, 125 C, 3.465 V) | B is one VBE above VEE and the gate is 0.42 of Z_N |
+| vee_return | drain B, source and bulk VEE and VSS | under the tail's 1.27 V at every point | B is one VBE above VEE and the gate is 0.42 of Z_N |
 
 The isolated p-well was run on schematics only. It was not drawn, so signoff's LVS and the kit's DRC of an isolbox beside an npn13G2 column remain untried; signoff extracts such a cell with the kit's KLayout deck rather than Magic, which would also bring an extracted netlist of our own. The chosen stage needs neither.
 
