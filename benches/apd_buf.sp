@@ -205,6 +205,21 @@ foreach load 20 100
     let i = i + 1
   end
   echo "mos_stress = $&stress"
+
+  * largest forward bias of any isolated p-well junction, printed only for a cell that has one
+  if $?iso_p
+    let junction = vecmax(v($iso_p[1]) - v($iso_n[1]))
+    let i = 1
+    while i <= $#iso_p
+      set k = $&i
+      unlet next
+      let next = max(junction, vecmax(v($iso_p[$k]) - v($iso_n[$k])))
+      unlet junction
+      let junction = next
+      let i = i + 1
+    end
+    echo "iso_forward_v = $&junction"
+  end
 end
 .endc
 .end

@@ -46,8 +46,9 @@ def figures(text):
     return found
 
 
-def run_ngspice(deck):
-    """Run a deck in a folder of its own with the kit's .spiceinit; return what it printed."""
+def run_ngspice(deck, errors=False):
+    """Run a deck in a folder of its own with the kit's .spiceinit; return what it printed, with its error
+    stream after it when errors is set."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory(prefix="lupeck_ngspice_") as folder:
@@ -58,4 +59,4 @@ def run_ngspice(deck):
                               capture_output=True, text=True, timeout=300)
     if done.returncode != 0:
         raise RuntimeError("ngspice failed:\n" + done.stdout + done.stderr)
-    return done.stdout
+    return done.stdout + done.stderr if errors else done.stdout

@@ -16,12 +16,17 @@ CASES = ROOT / "tests" / "cases" / "benches"
 
 # benches whose device-voltage loops and delay lines are run here
 MEASURING_BENCHES = ("ecl_buf.sp", "apd_buf.sp")
+# the row deck carries a copy of the device-voltage loops, so it runs the same cases
+LOOP_BENCHES = MEASURING_BENCHES + ("../study/row/row.sp",)
+# benches whose cell may hold an isolated p-well
+JUNCTION_BENCHES = ("apd_buf.sp", "../study/row/row.sp")
 
 LISTED_BENCHES = ("ecl_buf.sp", "apd_buf.sp")
 
 # FIRST AND LAST LINES OF THE BLOCKS UNDER TEST
 VCE_LOOP = ("let vce = vecmax(v($vce_c[1]) - v($vce_e[1]))", 'echo "vce_max_v = $&vce"')
 STRESS_LOOP = ("let stress = vecmax(abs(v($mos_d[1]) - v($mos_s[1])))/1.32", 'echo "mos_stress = $&stress"')
+JUNCTION_LOOP = ("if $?iso_p", 'echo "iso_forward_v = $&junction"')
 DELAYS = ("* settled levels before each edge", 'echo "mean_{$load}f_ps = $&mean_n"')
 DELAY_RATIO = ("* mean delay of both outputs at 50 % of their own swing, isolated edges",
                'echo "delay_ratio = $&ratio"')
@@ -85,6 +90,20 @@ def vce_max(bench, pairs):
     return figures(run_ngspice(deck("vce ladder", circuit, control)))
 
 
+def iso_forward(bench, junctions, text=False):
+    """Figures of the bench's junction loop over (p, n) nodes of the 3 V ladder and the pulse p, or all it
+    printed; None for no lists at all."""
+    circuit = ["vtop n0 0 3"] + ["r%d n%d n%d 1k" % (step, step, step + 1) for step in range(5)]
+    circuit += ["r5 n5 0 1k", "vpeak p 0 pwl(0 0 0.4n 0 0.5n 2.5 0.6n 0)"]
+    control = []
+    if junctions is not None:
+        control = [node_list("iso_p", [anode for anode, _ in junctions]),
+                   node_list("iso_n", [cathode for _, cathode in junctions])]
+    control += ["tran 10p 1n"] + bench_lines(bench, *JUNCTION_LOOP) + ["end"]
+    printed = run_ngspice(deck("junction ladder", circuit, control), errors=text)
+    return printed if text else figures(printed)
+
+
 # DELAY DECKS
 
 DRIVE = [".param cload=100f",
@@ -132,7 +151,7 @@ class MosStress(unittest.TestCase):
     }
 
     def check_limit(self, pair):
-        for bench in MEASURING_BENCHES:
+        for bench in LOOP_BENCHES:
             for level in (1.33, 1.31):
                 with self.subTest(bench=bench, level=level):
                     printed = mos_stress(bench, {"m": self.WORST[pair](level)})
@@ -165,7 +184,7 @@ class MosStress(unittest.TestCase):
         """The high device's worst pair is a bulk pair and the low one's a channel pair, and the other way round."""
         for high, low in (("vdb", "vgs"), ("vgd", "vsb"), ("vgb", "vds")):
             devices = {"high": self.WORST[high](1.33), "low": self.WORST[low](1.2)}
-            for bench in MEASURING_BENCHES:
+            for bench in LOOP_BENCHES:
                 for order in (["high", "low"], ["low", "high"]):
                     with self.subTest(bench=bench, high=high, order=order):
                         printed = mos_stress(bench, devices, order)
@@ -174,14 +193,14 @@ class MosStress(unittest.TestCase):
     def test_peak_inside_run_counts(self):
         pulse = "pwl(0 0 0.4n 0 0.5n %g 0.6n 0)"
         for terminals in ((pulse % 1.33, 0, 0, 0), (0, 0, 0, pulse % -1.33)):
-            for bench in MEASURING_BENCHES:
+            for bench in LOOP_BENCHES:
                 with self.subTest(bench=bench, terminals=terminals):
                     printed = mos_stress(bench, {"m": terminals})
                     self.assertAlmostEqual(printed["mos_stress"], 1.33 / MOS_LIMIT, delta=1e-4)
 
     def test_device_not_in_run_gives_no_figure(self):
         """Lists that name no node of the run must not print mos_stress (a 0 would pass any limit)."""
-        for bench in MEASURING_BENCHES:
+        for bench in LOOP_BENCHES:
             with self.subTest(bench=bench):
                 self.assertNotIn("mos_stress", mos_stress(bench, {"m": (1.33, 0.5, 0, 0.5)}, ["gone"]))
 
@@ -189,7 +208,7 @@ class MosStress(unittest.TestCase):
         """A bulk that is not in the run, or a bulk list one short, must remove the figure, even after a device
         that is over the limit."""
         devices = {"high": self.WORST["vds"](1.33), "low": self.WORST["vds"](0.9)}
-        for bench in MEASURING_BENCHES:
+        for bench in LOOP_BENCHES:
             for bulks in (["high", "gone"], ["high"]):
                 with self.subTest(bench=bench, bulks=bulks):
                     self.assertNotIn("mos_stress", mos_stress(bench, devices, ["high", "low"], bulks))
@@ -199,22 +218,61 @@ class VceMax(unittest.TestCase):
 
     def test_larger_vce_wins_in_either_order(self):
         pairs = [("n1", "n5"), ("n2", "n3")]
-        for bench in MEASURING_BENCHES:
+        for bench in LOOP_BENCHES:
             for order in (pairs, pairs[::-1]):
                 with self.subTest(bench=bench, order=order):
                     self.assertAlmostEqual(vce_max(bench, order)["vce_max_v"], 2.0, places=6)
 
     def test_peak_inside_run_counts(self):
-        for bench in MEASURING_BENCHES:
+        for bench in LOOP_BENCHES:
             with self.subTest(bench=bench):
                 self.assertAlmostEqual(vce_max(bench, [("p", "n5")])["vce_max_v"], 2.0, places=6)
 
     def test_device_not_in_run_gives_no_figure(self):
         """A pair whose node is not in the run must leave vce_max_v unprinted, never 0 or a partial maximum."""
-        for bench in MEASURING_BENCHES:
+        for bench in LOOP_BENCHES:
             for pairs in ([("gone", "n3")], [("n1", "n5"), ("gone", "n3")]):
                 with self.subTest(bench=bench, pairs=pairs):
                     self.assertNotIn("vce_max_v", vce_max(bench, pairs))
+
+
+class IsolatedWell(unittest.TestCase):
+    """Ladder nodes n0 to n5 sit at 3.0 V down to 0.5 V in 0.5 V steps."""
+
+    def test_larger_forward_bias_wins_in_either_order(self):
+        for bench in JUNCTION_BENCHES:
+            for junctions in ((("n2", "n3"), ("n5", "n0")), (("n5", "n0"), ("n2", "n3"))):
+                with self.subTest(bench=bench, junctions=junctions):
+                    self.assertAlmostEqual(iso_forward(bench, junctions)["iso_forward_v"], 0.5, delta=1e-6)
+
+    def test_reverse_bias_prints_its_negative_figure(self):
+        for bench in JUNCTION_BENCHES:
+            with self.subTest(bench=bench):
+                self.assertAlmostEqual(iso_forward(bench, [("n3", "n2")])["iso_forward_v"], -0.5, delta=1e-6)
+
+    def test_peak_inside_run_counts(self):
+        for bench in JUNCTION_BENCHES:
+            with self.subTest(bench=bench):
+                self.assertAlmostEqual(iso_forward(bench, [("p", "n1")])["iso_forward_v"], 0.0, delta=1e-6)
+
+    def test_missing_node_gives_no_figure(self):
+        for bench in JUNCTION_BENCHES:
+            with self.subTest(bench=bench):
+                self.assertNotIn("iso_forward_v", iso_forward(bench, [("n5", "n0"), ("gone", "n1")]))
+
+    def test_cell_without_isolbox_prints_nothing_and_no_error(self):
+        for bench in JUNCTION_BENCHES:
+            with self.subTest(bench=bench):
+                printed = iso_forward(bench, None, text=True)
+                self.assertNotIn("iso_forward_v", figures(printed))
+                self.assertNotRegex(printed, "rror")
+
+    def test_device_lists_give_both_junctions_of_an_isolbox(self):
+        cell = (".subckt cell A VCC VSS VR\nXM A A VR VR sg13_lv_nmos w=1u l=1u\n"
+                "XISO VR VCC VSS isolbox w=3u l=3u\n.ends cell\n")
+        lists = sweep.device_lists(cell, "cell", "xdut a vcc vss vr cell\n")
+        self.assertIn("set iso_p = ( vr vss )", lists)
+        self.assertIn("set iso_n = ( vcc vcc )", lists)
 
 
 class Delays(unittest.TestCase):

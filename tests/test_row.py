@@ -10,6 +10,7 @@ import area
 import row
 import straps
 import sweep
+import tables
 
 CASES = ROOT / "tests" / "cases" / "row"
 TT = ("tt", 27, 3.3)
@@ -84,21 +85,13 @@ class StrapResistance(unittest.TestCase):
 
 class CellCount(unittest.TestCase):
 
-    def test_missing_count_fails_with_deck_name(self):
-        with self.assertRaisesRegex(straps.Garbled, "missing_count.sp: no cell count"):
-            row.compose(CASES / "missing_count.sp", 2, TT)
-
-    def test_garbled_count_fails_with_deck_name(self):
-        with self.assertRaisesRegex(straps.Garbled, "garbled_count.sp: cell count 'eight'"):
-            row.compose(CASES / "garbled_count.sp", 2, TT)
-
-    def test_two_counts_fail(self):
-        with self.assertRaisesRegex(straps.Garbled, "two_counts.sp: 2 cell counts"):
-            row.compose(CASES / "two_counts.sp", 2, TT)
-
-    def test_deck_without_row_line_fails(self):
-        with self.assertRaisesRegex(straps.Garbled, "no_row.sp: no '\\* ROW' line"):
-            row.compose(CASES / "no_row.sp", 2, TT)
+    def test_unreadable_count_fails_with_deck_name(self):
+        for deck, says in (("missing_count.sp", "missing_count.sp: no cell count"),
+                           ("garbled_count.sp", "garbled_count.sp: cell count 'eight'"),
+                           ("two_counts.sp", "two_counts.sp: 2 cell counts"),
+                           ("no_row.sp", "no_row.sp: no '\\* ROW' line")):
+            with self.subTest(deck=deck), self.assertRaisesRegex(straps.Garbled, says):
+                row.compose(CASES / deck, 2, TT)
 
     def test_zero_count_fails(self):
         with self.assertRaisesRegex(straps.Garbled, "cell count 0 is under 1"):
@@ -112,22 +105,15 @@ class CellCount(unittest.TestCase):
 
 
 class Worst(unittest.TestCase):
+    """The row tables take the study tables' rule; its unbounded case is the row's own."""
 
-    def test_ceiling_in_either_order(self):
-        self.assertEqual(row.worst([1.2, 1.31], None, 1.3), 1.31)
-        self.assertEqual(row.worst([1.31, 1.2], None, 1.3), 1.31)
-
-    def test_floor_in_either_order(self):
-        self.assertEqual(row.worst([4.5, 3.9], 4, None), 3.9)
-        self.assertEqual(row.worst([3.9, 4.5], 4, None), 3.9)
+    def test_unbounded_takes_farthest_from_zero_in_either_order(self):
+        self.assertEqual(tables.worst([-3.0, 2.0], None, None), -3.0)
+        self.assertEqual(tables.worst([2.0, -3.0], None, None), -3.0)
 
     def test_window_in_either_order(self):
-        self.assertEqual(row.worst([-9.0, 11.0], -10, 10), 11.0)
-        self.assertEqual(row.worst([11.0, -9.0], -10, 10), 11.0)
-
-    def test_unbounded_takes_farthest_from_zero(self):
-        self.assertEqual(row.worst([-3.0, 2.0], None, None), -3.0)
-        self.assertEqual(row.worst([2.0, -3.0], None, None), -3.0)
+        self.assertEqual(tables.worst([-9.0, 11.0], -10, 10), 11.0)
+        self.assertEqual(tables.worst([11.0, -9.0], -10, 10), 11.0)
 
 
 class LargestMet(unittest.TestCase):
@@ -156,6 +142,12 @@ class Area(unittest.TestCase):
         self.assertAlmostEqual(found["columns_um"], 12.25 - 0.90)
         self.assertAlmostEqual(found["passives_um"], found["scale"] * 2.0 * 13.0 / 7.11)
         self.assertAlmostEqual(found["area_um2"], 10.08 * (11.35 + found["passives_um"]))
+
+    def test_copies_count_twice(self):
+        one = area.count(CASES / "area_one.spice")
+        two = area.count(CASES / "area_two.spice")
+        self.assertAlmostEqual(two["columns_um"], 2 * one["columns_um"])
+        self.assertAlmostEqual(two["passives_um"], 2 * one["passives_um"])
 
     def test_reference_block_comes_out_as_drawn(self):
         _, passive, _ = area.parts(area.REFERENCE, "lup_ecl_buf_x1")

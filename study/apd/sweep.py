@@ -31,7 +31,8 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 NPN = ("npn13g2",)
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVE = ("rppd", "rsil", "rhigh", "cap_cmim")
-# An isolbox is the junctions of an isolated p-well, reverse-biased by design; it has no MOS limits.
+# An isolbox is the two junctions of an isolated p-well (isosub, NWell, bn): the p-well and the substrate
+# against the NWell between them, both of which must stay reverse-biased.
 ISOLATION = ("isolbox",)
 
 
@@ -78,10 +79,10 @@ DUTS = ("xdut", "xse")
 
 
 def device_lists(cell_text, name, bench):
-    """nutmeg lists of every npn13G2's collector and emitter and every MOS's drain, gate, source and bulk,
-    in the cells under test (xdut and xse, not the drivers)."""
+    """nutmeg lists of every npn13G2's collector and emitter, every MOS's drain, gate, source and bulk, and
+    the p and n side of every isolated p-well junction, in the cells under test (xdut and xse, not the drivers)."""
     ports, devices = subckt(cell_text, name)
-    lists = {"vce_c": [], "vce_e": [], "mos_d": [], "mos_g": [], "mos_s": [], "mos_b": []}
+    lists = {"vce_c": [], "vce_e": [], "mos_d": [], "mos_g": [], "mos_s": [], "mos_b": [], "iso_p": [], "iso_n": []}
     for instance, connections in instances(bench, name):
         if instance.lower() not in DUTS:
             continue
@@ -104,7 +105,10 @@ def device_lists(cell_text, name, bench):
                 lists["mos_g"].append(net(nodes[1]))
                 lists["mos_s"].append(net(nodes[2]))
                 lists["mos_b"].append(net(nodes[3]))
-            elif model.lower() not in PASSIVE + ISOLATION:
+            elif model.lower() in ISOLATION:
+                lists["iso_p"] += [net(nodes[0]), net(nodes[2])]
+                lists["iso_n"] += [net(nodes[1]), net(nodes[1])]
+            elif model.lower() not in PASSIVE:
                 # A device of another kind has limits of its own, which no bench list holds yet.
                 raise ValueError("%s: %s is a %s, which the device lists do not know" % (name, device, model))
     return ["set %s = ( %s )" % (key, " ".join(value)) for key, value in lists.items() if value]

@@ -62,20 +62,25 @@ def unique_points():
 
 
 def worst(values, least, greatest):
-    """The value nearest to failing, or past it: the least for a floor, the greatest for a ceiling."""
+    """The value nearest to failing, or past it: the least for a floor, the greatest for a ceiling, the
+    farthest from the middle for a window, and the farthest from zero where nothing bounds it."""
     if least is not None and greatest is not None:
         middle = (least + greatest) / 2
         return max(values, key=lambda value: abs(value - middle))
     if least is not None:
         return min(values)
-    return max(values)
+    if greatest is not None:
+        return max(values)
+    return max(values, key=abs)
+
+
+def misses(value, least, greatest):
+    return (least is not None and value < least) or (greatest is not None and value > greatest)
 
 
 def cell_text(value, least, greatest):
     text = "%.4g" % value
-    if (least is not None and value < least) or (greatest is not None and value > greatest):
-        return "**%s**" % text
-    return text
+    return "**%s**" % text if misses(value, least, greatest) else text
 
 
 def measure(netlist, params, jobs):

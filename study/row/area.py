@@ -28,7 +28,7 @@ HEAD = 1.0
 MIM_BORDER = 0.6
 MIM_FF_PER_UM2 = 1.5
 
-SIZE = re.compile(r"^(w|l|nx|ng)=([0-9.eE+-]+)$", re.IGNORECASE)
+SIZE = re.compile(r"^(w|l|nx|ng|m)=([0-9.eE+-]+)$", re.IGNORECASE)
 
 
 def sizes(line, params):
@@ -63,23 +63,24 @@ def parts(netlist, cell):
     for name, model, _ in devices:
         size = sizes(lines[name], params)
         kind = model.lower()
+        copies = size.get("m", 1)
         if kind == "npn13g2":
             nx = int(size.get("nx", 1))
             if nx not in NPN_WIDTH:
                 raise ValueError("%s: Nx=%d has no drawn width" % (name, nx))
-            columns += NPN_WIDTH[nx] - SHARED_SIDE
+            columns += copies * (NPN_WIDTH[nx] - SHARED_SIDE)
         elif kind in ("rppd", "rhigh", "rsil"):
-            passive += (size["w"] * 1e6 + 2 * CLEARANCE) * (size["l"] * 1e6 + 2 * HEAD + 2 * CLEARANCE)
+            passive += copies * (size["w"] * 1e6 + 2 * CLEARANCE) * (size["l"] * 1e6 + 2 * HEAD + 2 * CLEARANCE)
         elif kind == "cap_cmim":
-            area = (size["w"] * 1e6 + 2 * MIM_BORDER) * (size["l"] * 1e6 + 2 * MIM_BORDER)
+            area = copies * (size["w"] * 1e6 + 2 * MIM_BORDER) * (size["l"] * 1e6 + 2 * MIM_BORDER)
             mim += area
             passive += area
         elif kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
             fingers = size.get("ng", 1)
-            passive += (size["w"] * 1e6 / fingers + 2 * CLEARANCE) * \
+            passive += copies * (size["w"] * 1e6 / fingers + 2 * CLEARANCE) * \
                 (fingers * (size["l"] * 1e6 + 0.8) + 2 * CLEARANCE)
         elif kind == "isolbox":
-            passive += (size["w"] * 1e6 + 2 * CLEARANCE) * (size["l"] * 1e6 + 2 * CLEARANCE)
+            passive += copies * (size["w"] * 1e6 + 2 * CLEARANCE) * (size["l"] * 1e6 + 2 * CLEARANCE)
         else:
             raise ValueError("%s: %s has no area rule" % (name, model))
     return columns, passive, mim

@@ -15,6 +15,7 @@ sys.path.insert(0, str(HERE.parent / "apd"))
 import area
 import straps
 import sweep
+import tables
 
 ROOT = sweep.ROOT
 DECK = HERE / "row.sp"
@@ -148,7 +149,7 @@ def run_one(netlist, cells, point, params, cell_um, vr_taps, bias_taps, keep=Non
 
 
 # FIGURES AT THE FARTHEST CELL
-# figure, least, greatest, how its worst is taken
+# figure, least, greatest
 FIGURES = [
     ("fall_rise_ratio", None, 1.3),
     ("q2_static_ua", None, 150),
@@ -164,23 +165,6 @@ FIGURES = [
     ("vce_max_v", None, 1.4),
     ("mos_stress", None, 1.0),
 ]
-
-
-def worst(values, least, greatest):
-    """The value nearest to failing: the least for a floor, the greatest for a ceiling, the farthest from
-    the middle for a window, the farthest from zero where the row sets no bound."""
-    if least is not None and greatest is not None:
-        middle = (least + greatest) / 2
-        return max(values, key=lambda value: abs(value - middle))
-    if least is not None:
-        return min(values)
-    if greatest is not None:
-        return max(values)
-    return max(values, key=abs)
-
-
-def misses(value, least, greatest):
-    return (least is not None and value < least) or (greatest is not None and value > greatest)
 
 
 def summary(results):
@@ -201,7 +185,7 @@ def summary(results):
                 taken.setdefault(figure, []).extend(mine)
         for figure, least, greatest in FIGURES:
             if taken.get(figure):
-                value = worst([value for value, _ in taken[figure]], least, greatest)
+                value = tables.worst([value for value, _ in taken[figure]], least, greatest)
                 entry[figure] = next(item for item in taken[figure] if item[0] == value)
         entry["failed"] = list(dict.fromkeys(entry["failed"]))
         found[count] = entry
@@ -215,7 +199,7 @@ def largest_met(found):
         entry = found[count]
         if entry.get("failed"):
             break
-        if any(misses(entry[figure][0], least, greatest) for figure, least, greatest in FIGURES
+        if any(tables.misses(entry[figure][0], least, greatest) for figure, least, greatest in FIGURES
                if figure in entry):
             break
         met = count
@@ -232,8 +216,7 @@ def table(found):
             if figure not in entry:
                 cells.append("no value")
                 continue
-            text = "%.4g" % entry[figure][0]
-            cells.append("**%s**" % text if misses(entry[figure][0], least, greatest) else text)
+            cells.append(tables.cell_text(entry[figure][0], least, greatest))
         at = sweep.point_name(entry["fall_rise_ratio"][1]) if "fall_rise_ratio" in entry else ""
         if entry.get("failed"):
             at += " (no value at %s)" % ", ".join(sweep.point_name(point) for point in entry["failed"])

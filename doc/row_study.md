@@ -145,7 +145,7 @@ MN2 is the only MOS of the stage, and the only one whose bulk could not follow t
 | candidate | MN2's terminals | largest of its six pairs | how it holds |
 |---|---|---|---|
 | clamp_fast (APD study) | drain B, source VR, bulk VSS | 2.62 V (VDB, fast, 125 C, 3.465 V) | it does not: over 1.32 V at every point |
-| vr_grid | drain B, source and bulk VR, in an isolbox on VCC | under the tail's 1.27 V at every point | the kit's isolated p-well; its junctions to NWell and substrate are reverse-biased by 1.2 to 3.5 V, inside the isolbox model's range |
+| vr_grid | drain B, source and bulk VR, in an isolbox on VCC | under the tail's 1.27 V at every point | the kit's isolated p-well, whose two junctions stay reverse-biased by 1.56 V or more at every point (`iso_forward_v` of `benches/apd_buf.sp`, -1.96 to -1.56 V) |
 | vee_return | drain B, source and bulk VEE and VSS | under the tail's 1.27 V at every point | B is one VBE above VEE and the gate is 0.42 of Z_N |
 
 The isolated p-well was run on schematics only. It was not drawn, so signoff's LVS and the kit's DRC of an isolbox beside an npn13G2 column remain untried; signoff extracts such a cell with the kit's KLayout deck rather than Magic, which would also bring an extracted netlist of our own. The chosen stage needs neither.
