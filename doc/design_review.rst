@@ -289,3 +289,9 @@ The plan was reviewed a third time after the APD study, by one reviewer who read
      - moderate
      - Table points are batched into one run, the latch's bisection runs several copies at staggered offsets, and the table sizes follow a timed extracted run.
      - Open: ``todo:char:liberty``.
+   * - 32
+     - apd_vce holds only behind lup_ecl_buf_x1
+     - Driven by another lup_apd_buf_x1, Q1's VCE exceeds 1.4 V at -40 C, 3.465 V into 20 fF.
+     - serious
+     - Not fixed yet. The studies name the driver, its input and the single-ended delays.
+     - Open: ``lupeck:spec:apd_vce``.

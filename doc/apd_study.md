@@ -1,6 +1,6 @@
 # APD study
 
-The active-pull-down buffer lup_apd_buf_x1 is settled here at schematic level, together with its reference lup_ecl_buf_x1, the level that Q2 returns to and what lup_bias_vcs must deliver. Every figure below comes from the kit's models in ngspice, at the three corners and at the four combinations of -40 C and 125 C with 3.135 V and 3.465 V at each, with both buffers driven by a copy of lup_ecl_buf_x1. Bias comes from `benches/bias_ideal.inc`, ideal sources around replicas of the cells' own devices, until lup_bias_vcs exists.
+The active-pull-down buffer lup_apd_buf_x1 is settled here at schematic level, together with its reference lup_ecl_buf_x1, the level that Q2 returns to and what lup_bias_vcs must deliver. Every figure below comes from the kit's models in ngspice, at the three corners and at the four combinations of -40 C and 125 C with 3.135 V and 3.465 V at each, with both buffers driven by a copy of lup_ecl_buf_x1, which is itself fed by an ideal step of +-150 mV around VBB with 20 ps edges. Bias comes from `benches/bias_ideal.inc`, ideal sources around replicas of the cells' own devices, until lup_bias_vcs exists.
 
 The row study (`doc/row_study.md`) later moved Q2's return into VEE, because in a row every pulse of the stage below returns through VR to the bias cell. lup_apd_buf_x1 now holds the row study's stage, vee_return. The stage described next, clamp_fast, is the one this study chose, and its netlist is kept in `study/apd/clamp_fast.spice`.
 
@@ -11,7 +11,7 @@ Both buffers share one tree: level-shift followers with diode-connected collecto
 | device | kit device, size | role |
 |---|---|---|
 | Q1 | npn13G2 Nx=1 | pull-up follower on the load node LP |
-| RC | rppd 2 x 0.6 um, 113 ohm | Q1's collector resistor; at the 2 to 3 mA that Q1 carries while Q2's pulse outlasts a fall into 20 fF it keeps Q1's VCE under 1.4 V |
+| RC | rppd 2 x 0.6 um, 113 ohm | Q1's collector resistor; at the 2 to 3 mA that Q1 carries while Q2's pulse outlasts a fall into 20 fF it keeps Q1's VCE under 1.4 V when lup_ecl_buf_x1 drives the stage |
 | RB | rppd 0.5 x 46 um, 24 kohm | bleed to VEE, about 0.1 mA at VOL |
 | Q2 | npn13G2 Nx=4 | active pull-down from Z to VR |
 | QD | npn13G2 Nx=1, diode | Q2's mirror diode at node B |
@@ -255,7 +255,7 @@ These are for the row study's stage, with the bias cell in the middle of the cel
 |---|---|---|---|---|
 | VCS | the gate voltage at which a replica tail (sg13_lv_nmos 80 / 0.5 um, 8 fingers, 100 ohm rsil source) carries 1.00 mA with its drain 0.10 V above its gate | +-0.7 % of the current; the cells' own spread over their drain range is -9.4 % to +8.5 % | MOS gates only | bound by VEE's difference, which stays under 1.5 mV against the 2 mV bound (finding 29) at every count run |
 | VCAS | VCC - 0.37 V | +-30 mV at the bias cell (locked row); at most 66 mV low at any cell keeps the off cascode under 1.4 V | 0.42 to 4.97 uA of base current, the tree's two cascodes | eight, four on each side: 11.4 mV of strap drop at the farthest of four |
-| VBB | the output of a replica follower at 0.125 mA an emitter on a 330 ohm rppd load at half the tail current | +-20 mV against each buffer's outputs at the farthest cell (locked rows) | 0.42 to 4.97 uA of base current, the tree's two middle cascodes | eight, four on each side: the farthest of four sees -15.8 mV, of which 11.3 mV is strap drop |
+| VBB | the output of a replica follower as in the stand-in: npn13G2 Nx=4 on rppd 0.5 x 7.92 um to VEE, its base on a 330 ohm rppd load carrying 0.5 mA. A follower on a fixed current misses the vbb_error rows at fast, 125 C, 3.465 V, because its current does not follow the cells' follower currents | +-20 mV against each buffer's outputs at the farthest cell (locked rows) | 0.42 to 4.97 uA of base current, the tree's two middle cascodes | eight, four on each side: the farthest of four sees -15.8 mV, of which 11.3 mV is strap drop |
 
 The loads come from `study/apd/bias_load.sp` on the new stage at every point, and the counts from `study/row/row.py` (tables vee_return and vee_return_taps in `doc/row_study.md`). The base current peaks at slow, 125 C, where the 0.20 um straps also have their highest resistance, 279 ohm over one 290 um cell. Four cells on one side drop about 11 mV at the farthest, eight cells 45 mV, so the count is set by VBB's 20 mV, not by Q2. VBB and VCAS on Metal4 taps every 40.32 um, like VCC and VEE, would lift that bound (vee_return_taps).
 
@@ -263,7 +263,7 @@ The VCS tolerance is tight because the tail spends most of its window on its own
 
 ## Comparison with the reference
 
-Delay is measured at 50 % of each output's own swing from the driving copy's matching output, the slower of the two outputs is given, and power is the static supply of both states averaged. The two buffers have equal tail currents (equal_tail 0 % at every corner).
+Delay is measured single-ended, at 50 % of each output's own swing from the matching output of the driving copy, which is fed by the ideal step above. The slower of the two outputs is given, and power is the static supply of both states averaged. The two buffers have equal tail currents (equal_tail 0 % at every corner). The rise delays depend on what feeds the copy: behind another lup_ecl_buf_x1, as in a chain of gates, both buffers rise faster than in the table, while their falls move little.
 
 <!-- comparison from study/apd/comparison.py: begin -->
 
@@ -280,11 +280,12 @@ From `signoff run signoff/lupeck.toml` of 2026-12-20, 17:14 UTC, with lup_ecl_bu
 
 <!-- comparison from study/apd/comparison.py: end -->
 
-Against the plan's goals: the reference is far under sg13g2_buf_16 (64 ps into 20 fF and 79 ps into 100 fF in the kit's typical Liberty), and the APD buffer misses its 10 ps into 20 fF at every corner. With both on their schematics (table vee_return), the APD buffer's mean delay into 100 fF is 0.65 to 0.88 of the reference's on isolated edges and 0.65 to 0.96 on the clock, and its 1 GHz average supply 0.69 to 0.74 of it. The Letter's figures, 101 ps against 166 ps at 2 mW and 0.3 pF in another process, are context only.
+Against the plan's goals: the reference is far under sg13g2_buf_16 (64 ps into 20 fF and 79 ps into 100 fF in the kit's typical Liberty), and the APD buffer misses its 10 ps into 20 fF at every corner. With both on their schematics (table vee_return), the APD buffer's mean single-ended delay into 100 fF is 0.65 to 0.88 of the reference's on isolated edges and 0.65 to 0.96 on the clock, and its 1 GHz average supply 0.69 to 0.74 of it. The reference's single-ended mean is dominated by its resistor-pulled fall, which a differential receiver does not wait for, because the opposite output's rise makes the crossing. Between differential crossings, which is what such a receiver sees, the APD buffer is slower than the reference at slow into 100 fF, on isolated edges and on the 1 GHz clock. The Letter's figures, 101 ps against 166 ps at 2 mW and 0.3 pF in another process, are context only.
 
 ## Limits of this study
 
 - Bias is ideal. Every row must be run again on lup_bias_vcs at its full load; the row study adds the straps.
+- Every run drives the cell from lup_ecl_buf_x1. Driven by another lup_apd_buf_x1, lup_apd_buf_x1 misses apd_vce: Q1's VCE exceeds 1.4 V at -40 C and 3.465 V into 20 fF. clamp_fast was not run that way.
 - Driven single-ended, the stage has no kick and falls on its bleed: fall over rise 5.7 to 9.7 into 100 fF for clamp_fast and 3.0 to 4.9 for vee_return (own row apd_fall_rise_se, missed). APD cells must be driven differentially until a stage meets that row.
 - The kick needs the opposite input to move with the output's fall. A latch, XOR or TDC tap does not have that, so those cells need their own study.
 - No mismatch, layout parasitics or the MIM's bottom plate were simulated.
