@@ -285,7 +285,7 @@ Against the plan's goals: the reference is far under sg13g2_buf_16 (64 ps into 2
 ## Limits of this study
 
 - Bias is ideal. Every row must be run again on lup_bias_vcs at its full load; the row study adds the straps.
-- Every run drives the cell from lup_ecl_buf_x1. Driven by another lup_apd_buf_x1, lup_apd_buf_x1 misses apd_vce: Q1's VCE exceeds 1.4 V at -40 C and 3.465 V into 20 fF. clamp_fast was not run that way.
+- Driven by another lup_apd_buf_x1 rather than lup_ecl_buf_x1, lup_apd_buf_x1 misses apd_vce: Q1's VCE exceeds 1.4 V at -40 C and 3.465 V into 20 fF. clamp_fast was not run that way.
 - Driven single-ended, the stage has no kick and falls on its bleed: fall over rise 5.7 to 9.7 into 100 fF for clamp_fast and 3.0 to 4.9 for vee_return (own row apd_fall_rise_se, missed). APD cells must be driven differentially until a stage meets that row.
 - The kick needs the opposite input to move with the output's fall. A latch, XOR or TDC tap does not have that, so those cells need their own study.
 - No mismatch, layout parasitics or the MIM's bottom plate were simulated.

@@ -25,7 +25,7 @@ Q2's standby is set inside the cell. REF, two VBEs at the stack's current, equal
 
 The Letter's structure stays ("New ECL gate in BiFET process", Circuit operation): the tree, the controlled source (QK and CC into the mirror QD and Q2), RF into MN2's gate, Q1 as the pull-up and Q2 as the pull-down. MN2 lowers Q2's low-state current by 6 to 22 % (15 % at tt), from the same run's Q2 currents in the two states.
 
-On one cell driven by lup_ecl_buf_x1, the stage meets every locked APD row and every own row at every point but the single-ended fall over rise (table vee_return in `doc/apd_study.md`). Its thinnest margins there are the supply ratio, 0.744 at slow against 0.75, and the single-ended clock delay ratio, 0.962 at slow against 1. Driven by lup_ecl_buf_x1, its largest VCE is 1.353 V (slow, -40 C, 3.465 V), and its largest MOS stress 0.962 (fast, 125 C, 3.465 V), which is the tail's, as in the reference. Driven by another lup_apd_buf_x1, Q1's VCE exceeds 1.4 V at -40 C and 3.465 V into 20 fF, so the cell misses apd_vce.
+On one cell driven by lup_ecl_buf_x1, the stage meets every locked APD row and every own row at every point but the single-ended fall over rise (table vee_return in `doc/apd_study.md`). Its thinnest margins there are the supply ratio, 0.744 at slow against 0.75, and the single-ended clock delay ratio, 0.962 at slow against 1. Its largest VCE there is 1.353 V (slow, -40 C, 3.465 V), and its largest MOS stress 0.962 (fast, 125 C, 3.465 V), which is the tail's, as in the reference. Driven by another lup_apd_buf_x1, Q1's VCE exceeds 1.4 V at -40 C and 3.465 V into 20 fF, so the cell misses apd_vce.
 
 In a row nothing of the stage is shared but the bias straps and the supplies. Its fall over rise stays at 1.13 to 1.16 from one cell to sixteen, and Q2's standby does not move. One bias cell in the middle of its row feeds eight buffers, four on each side, with the template's 0.20 um VBB and VCAS straps: there the farthest cell's VBB error is -15.8 mV against 20 mV. With VBB and VCAS also tapped from Metal4 every 40.32 um, sixteen cells on one side meet every figure at every point. The cost is area: 26 npn13G2 and about 2930 um2 by count, against 1100 um2.
 
